@@ -1,0 +1,250 @@
+Ankaline phases: clkgen and twelve loaded phase drivers
+* ============================================================================
+* phases.sp
+* Overlap, gap, period and width of the switch phases
+* ============================================================================
+
+* ---------------------------------------------------------------- supply and inputs
+vsupply   vdd     0  {vdd}
+vrun      run     0  {vdd}
+
+* 800 MHz bench clock, 50% duty at half swing, 50 ps edges, through 50 ohm
+vclock    source  0  PULSE(0 {vdd} 0.2n 50p 50p 575p 1.25n)
+rclock    source  clk_in  50
+
+xclock    clk_in  run  ph0  ph1  ph2  ph3  vdd  0  clkgen
+
+* ---------------------------------------------------------------- phase routes
+* Wire load estimates of the routes from clkgen to its three drivers
+croute0       ph0       0         60f
+croute1       ph1       0         60f
+croute2       ph2       0         60f
+croute3       ph3       0         60f
+
+* ---------------------------------------------------------------- drivers
+xdrive_in0    ph0       g_in_0    vdd   0   phase_driver
+xdrive_two0   ph0       g_two_0   vdd   0   phase_driver
+xdrive_out0   ph0       g_out_0   vdd   0   phase_driver
+xdrive_in1    ph1       g_in_1    vdd   0   phase_driver
+xdrive_two1   ph1       g_two_1   vdd   0   phase_driver
+xdrive_out1   ph1       g_out_1   vdd   0   phase_driver
+xdrive_in2    ph2       g_in_2    vdd   0   phase_driver
+xdrive_two2   ph2       g_two_2   vdd   0   phase_driver
+xdrive_out2   ph2       g_out_2   vdd   0   phase_driver
+xdrive_in3    ph3       g_in_3    vdd   0   phase_driver
+xdrive_two3   ph3       g_two_3   vdd   0   phase_driver
+xdrive_out3   ph3       g_out_3   vdd   0   phase_driver
+
+* ---------------------------------------------------------------- switch gates
+* Wire load estimates of the driver to switch routes as in the sections,
+* then the kit switches with every source and drain at 0 V
+cgate_in0     g_in_0    0         30f
+cgate_two0    g_two_0   0         40f
+cgate_out0    g_out_0   0         30f
+cgate_in1     g_in_1    0         30f
+cgate_two1    g_two_1   0         40f
+cgate_out1    g_out_1   0         30f
+cgate_in2     g_in_2    0         30f
+cgate_two2    g_two_2   0         40f
+cgate_out2    g_out_2   0         30f
+cgate_in3     g_in_3    0         30f
+cgate_two3    g_two_3   0         40f
+cgate_out3    g_out_3   0         30f
+xswitch_in0   0   g_in_0    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_two0a 0   g_two_0   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_two0b 0   g_two_0   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_out0  0   g_out_0   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_in1   0   g_in_1    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_two1a 0   g_two_1   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_two1b 0   g_two_1   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_out1  0   g_out_1   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_in2   0   g_in_2    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_two2a 0   g_two_2   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_two2b 0   g_two_2   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_out2  0   g_out_2   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_in3   0   g_in_3    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_two3a 0   g_two_3   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_two3b 0   g_two_3   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
++ nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
+xswitch_out3  0   g_out_3   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
++ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+
+.control
+set num_threads=1
+save v(vdd) i(vsupply) v(g_in_0) v(g_in_1) v(g_in_2) v(g_in_3)
++ v(g_two_0) v(g_two_1) v(g_two_2) v(g_two_3) v(g_out_0) v(g_out_1) v(g_out_2) v(g_out_3)
+tran 1p 25n 0 2p
+
+* The window starts at 10 ns, once the divider runs.  Edges are counted up to
+* half a nanosecond before the end of the run, as the measures are.  The
+* switch threshold is 0.4 V: a 150 um switch there is above 700 kohm at
+* ff_cold and above 20 kohm at ff, 85 C (DC sweep of the kit's nfet_01v8).
+let threshold = 0.4
+let window = 10n
+let points = length(time)
+let stop = time[points - 1] - 0.5n
+let counted = (time[1,points-1] gt window) * (time[1,points-1] lt stop)
+let supply = v(vdd)[0]
+let half = supply / 2
+let missing = 0
+let periods = vector(4)
+let widths = vector(4)
+
+* ---------------------------------------------------------------- overlap and gap
+* Each rising gate is paired with the first fall of the gate before it that
+* comes later than half a clock period before the rise.
+let gap = 1
+foreach section in two out
+  foreach k 0 1 2 3
+    let kn = $k + 1 - 4 * floor(($k + 1) / 4)
+    set next = "$&kn"
+    let third = -1
+    meas tran third when v(g_{$section}_{$next})=$&threshold rise=3 td=$&window to=$&stop > /dev/null
+    if third < 0
+      echo "phases: g_{$section}_{$next} rises fewer than three times in the window"
+      let missing = missing + 1
+    end
+    let above = v(g_{$section}_{$next}) gt threshold
+    let steps = above[1,points-1] - above[0,points-2]
+    let count = nint(mean((steps gt 0.5) * counted) * (points - 1))
+    let n = 1
+    while n <= count
+      let rise = -1
+      let fall = -1
+      meas tran rise when v(g_{$section}_{$next})=$&threshold rise=$&n td=$&window to=$&stop > /dev/null
+      let start = rise - 1.25n
+      meas tran fall when v(g_{$section}_{$k})=$&threshold fall=1 td=$&start to=$&stop > /dev/null
+      if rise < 0 or fall < 0
+        echo "phases: no hand-over from g_{$section}_{$k} to g_{$section}_{$next}"
+        let missing = missing + 1
+      else
+        if rise - fall < gap
+          let gap = rise - fall
+        end
+      end
+      let n = n + 1
+    end
+  end
+end
+
+* ---------------------------------------------------------------- period and width
+* At half the supply on the input one-port gates, averaged over the window
+foreach k 0 1 2 3
+  let above = v(g_in_{$k}) gt half
+  let steps = above[1,points-1] - above[0,points-2]
+  let count = nint(mean((steps gt 0.5) * counted) * (points - 1))
+  let first = -1
+  let last = -1
+  meas tran first when v(g_in_{$k})=$&half rise=1 td=$&window to=$&stop > /dev/null
+  meas tran last when v(g_in_{$k})=$&half rise=3 td=$&window to=$&stop > /dev/null
+  if first < 0 or last < 0
+    echo "phases: g_in_{$k} rises fewer than three times in the window"
+    let missing = missing + 1
+  else
+    meas tran last when v(g_in_{$k})=$&half rise=$&count td=$&window to=$&stop > /dev/null
+    let width_sum = 0
+    let n = 1
+    while n < count
+      let m = n + 1
+      let rise = -1
+      let next_rise = -1
+      let fall = -1
+      meas tran rise when v(g_in_{$k})=$&half rise=$&n td=$&window to=$&stop > /dev/null
+      meas tran next_rise when v(g_in_{$k})=$&half rise=$&m td=$&window to=$&stop > /dev/null
+      meas tran fall when v(g_in_{$k})=$&half fall=1 td=$&rise to=$&next_rise > /dev/null
+      if rise < 0 or next_rise < 0 or fall < 0
+        let missing = missing + 1
+      end
+      let width_sum = width_sum + fall - rise
+      let n = n + 1
+    end
+    let periods[$k] = (last - first) / (count - 1) * 1e9
+    let widths[$k] = width_sum / (count - 1) * 1e9
+  end
+end
+
+* ---------------------------------------------------------------- edges
+* Slowest 10% to 90% rise and fall over the twelve gates, each edge found
+* from its crossing of half the supply
+let rise_time = 0
+let fall_time = 0
+if missing = 0
+  let low = 0.1 * supply
+  let high = 0.9 * supply
+  foreach section in two out
+    foreach k 0 1 2 3
+      let middle = -1
+      meas tran middle when v(g_{$section}_{$k})=$&half rise=1 td=$&window to=$&stop > /dev/null
+      let before = middle - 0.3n
+      let edge = -1
+      meas tran edge trig v(g_{$section}_{$k}) val=$&low rise=1 td=$&before targ v(g_{$section}_{$k}) val=$&high rise=1 td=$&before > /dev/null
+      if middle < 0 or edge < 0
+        let missing = missing + 1
+      end
+      if edge > rise_time
+        let rise_time = edge
+      end
+      let middle = -1
+      meas tran middle when v(g_{$section}_{$k})=$&half fall=1 td=$&window to=$&stop > /dev/null
+      let before = middle - 0.3n
+      let edge = -1
+      meas tran edge trig v(g_{$section}_{$k}) val=$&high fall=1 td=$&before targ v(g_{$section}_{$k}) val=$&low fall=1 td=$&before > /dev/null
+      if middle < 0 or edge < 0
+        let missing = missing + 1
+      end
+      if edge > fall_time
+        let fall_time = edge
+      end
+    end
+  end
+end
+
+* ---------------------------------------------------------------- supply power
+* Four 400 MHz periods of clkgen, drivers and switch gates
+let current = 1
+meas tran current avg i(vsupply) from=$&window to=20n > /dev/null
+if current > 0
+  let missing = missing + 1
+end
+
+* ---------------------------------------------------------------- figures
+if missing > 0
+  echo "phases: $&missing measures found nothing, no figures printed"
+else
+  let overlap = 0
+  if gap < 0
+    let overlap = -gap * 1e12
+  end
+  let gap_ps = gap * 1e12
+  let rise_ps = rise_time * 1e12
+  let fall_ps = fall_time * 1e12
+  let power = -current * supply * 1e3
+  echo "overlap_ps = $&overlap"
+  echo "gap_ps = $&gap_ps"
+  foreach k 0 1 2 3
+    let period = periods[$k]
+    let width = widths[$k]
+    echo "ph{$k}_period_ns = $&period"
+    echo "ph{$k}_width_ns = $&width"
+  end
+  echo "rise_ps = $&rise_ps"
+  echo "fall_ps = $&fall_ps"
+  echo "power_mw = $&power"
+end
+.endc
+
+.end

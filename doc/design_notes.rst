@@ -1,0 +1,220 @@
+=====================
+Ankaline design notes
+=====================
+
+Each note records a design failure met while the circuits were built, with
+its cause and the fix. Figures from scratch runs name the circuit that was
+run, which was not kept in the project.
+
+1. Bank switches at the coil midpoint
+=====================================
+
+The first cap_bank placed each bit switch between its MIM and the T-section
+midpoint. The junction and overlap capacitance of all ten bank switches of a
+T-section then sat in parallel with L_T, which raised the shunt reactance at
+the midpoint from 100 ohm to about 140 ohm. The T-section was no longer a
+100 ohm inverter, and the ladder lost 14 to 16 dB in a scratch transient of
+the three sections with pulse-source phases.
+
+The switches now sit on the outer side of each bit capacitor. Their junctions
+load the 50 ohm ports and the two-port nodes a and b, where a few hundred
+femtofarads are small beside the N-path capacitance. An .ac run of one
+T-section between 50 and 200 ohm gave 2.1 dB of loss at its best code with
+the switches at the midpoint, and 0.98 dB with them on the outer side.
+
+2. Bank switch width
+====================
+
+At 20 um a unit the bank lost more in the switch junctions than it saved in
+channel resistance. The same .ac run of one T-section gave 0.98 dB at 20 um a
+unit, 0.69 dB at 10 um and 0.65 dB at 7 um, of which the coil's Q of 100
+accounts for 0.2 dB. The bank uses 10 um a unit, which keeps the on-state
+resistance of the most significant bit near 6 ohm.
+
+3. Four-path loss in the ladder
+===============================
+
+The three N-path sections lose far more together than apart. In scratch
+transients with pulse-source phases, the one-port section between 50 ohm
+ports lost 1.1 dB and the two-port section between 200 ohm ports lost
+2.9 dB, but the ladder with ideal T-section elements lost 7.3 dB. The CLC
+T-sections, unlike a quarter-wave line, present a low impedance to each
+N-path node at 3f0, 5f0 and 7f0, so the harmonic currents of the staircase
+path voltages flow freely. This is the upper end of finding R4. Doubling the
+two-port switch width to 150 um changed the loss by less than 0.2 dB, and
+rotating the two-port phases by a quarter or half period changed nothing,
+since the loss is set by the harmonic terminations and not by the switches.
+
+4. Phase decoder timing
+=======================
+
+The first decoder of clkgen waited for the previous phase through an
+inverter, so the gap between neighbouring phases was 213 ps and each phase
+only 250 ps wide at typical. Each phase is now a NAND4 of the previous
+phase's NAND output, one of two matched clock phases, the divider state and
+run, followed by an inverter. The previous phase's NAND ends it directly.
+
+Phase widths then alternated between 0.43 and 0.65 ns, because the phase
+ends were timed by latch outputs whose rising and falling delays differ by
+about 100 ps. The phases are now timed from the matched clocks pclk and
+pclk_b, and the latches are clocked after them, so the divider state only
+selects which half period a phase falls in. A residual 10 ps of width skew
+came from the input buffer and was removed by trimming its P/N sizes.
+
+5. Gap between phases
+=====================
+
+The gap is a race between two gates, and its width moves with the NAND
+pull-down. NMOS widths of 4, 5 and 6 um gave 38, 20 and 10 ps at ff_cold.
+The decoder uses 4.5 um, which gives 26 ps at ff_cold and 51 ps at typical
+in the phases bench. At the slow corners the gap grows to 91 to 98 ps and
+the phases narrow to 0.48 to 0.51 ns.
+
+6. Driver rise time
+===================
+
+With a 45 to 60 um final PMOS the driver's rise at the switch gates took 66
+to 77 ps. The final stage is now 78 um of PMOS against 22 um of NMOS, which
+gives 60 ps at typical. The drivers draw about 4.6 mW of their own at
+typical, against 2.6 mW in the plan's budget, for 8.9 mW with the switch
+gates and clkgen in the phases bench.
+
+7. Measurement edges in the clock benches
+=========================================
+
+Three faults in the first phase measurements were found and mended. An edge
+at the very end of the run was counted but could not be found by a
+measure, so edges are now counted up to 0.5 ns before the end and every
+measure is bounded. Trigger and target measures that began mid-edge gave
+negative times, so each edge is now found from its half-supply crossing.
+Intermediate measures printed name = value lines that signoff collects as
+figures, so they are now written to /dev/null.
+
+8. Four-path interaction narrows the band
+=========================================
+
+The first run of the whole filter at typical, with the synthesis values
+C1 = 114 pF and C2 = 57 pF at code 16, gave a bandwidth of 7.65 MHz against
+the 14 MHz design value, and 9.08 dB of loss (``signoff sim`` of the filter
+bench, schematic). The interaction of the three sections through the
+T-sections at the clock harmonics narrows the band, where the plan expected
+switch resistance to widen it. C1 and C2 are now 0.6 of their synthesis
+values (38 and 19 units of 1.82 pF), which gave about 12 MHz in a scratch
+transient of the ladder with pulse-source phases of the same width as
+clkgen's.
+
+A harmonic analysis of the ladder with ideal switches, checked against the
+project's harmonic-transfer model to within 0.06 dB, was used to rank
+further changes. It was not a transistor run. A lower inverter impedance
+gains most: at Z0 = 70.7 ohm, with the coil at 28.1 nH and 5 and 10 ohm
+switches, it gives about 1 dB less loss, because the two-port nodes then
+work at a lower level against the same harmonic terminations. That changes
+the coil and the plan, so it is kept as a candidate for a reviewed change.
+The same analysis gives 30 to 33 dB of rejection at 350 and 450 MHz for a
+14 MHz band, well below the 41 to 44 dB of the plan's budget, because the
+lowered C1 and C2 make the skirts shallower than a linear sixth order.
+A capacitance of 1 pF at nodes a and b costs about 1.1 dB of loss, and
+raising the common C_T code lowers the loss by about 0.14 dB for each 10%
+while S11 worsens.
+
+9. Loss, rejection and bandwidth at the corners
+===============================================
+
+In-band loss, rejection at 350 and 450 MHz and bandwidth pull against each
+other in this ladder. Larger path capacitors narrow the band and raise the
+rejection but add loss. A longer gap between phases lowers the loss but
+also the rejection. The table below gives the four recorded attempts, each
+from ``signoff sim signoff/ankaline.toml filter`` on the schematic at the
+code written in the filter bench. Loss, bandwidth, rejection and worst
+in-band S11 are given at each corner that was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Loss (dB)
+     - Bandwidth (MHz)
+     - Rejection (dB)
+     - S11 (dB)
+   * - A. Synthesis C1 and C2, code 16, 0.54 ns phases
+     - tt
+     - 9.08
+     - 7.65
+     - 35.6
+     - -7.7
+   * - B. C1 and C2 at 0.6, code 12
+     - tt
+     - 8.85
+     - 12.4
+     - 27.7
+     - -14.3
+   * -
+     - ss_hot
+     - 8.31
+     - 10.4
+     - 27.9
+     - -10.2
+   * - C. C1 and C2 at 0.7, code 15
+     - tt
+     - 9.05
+     - 10.7
+     - 31.0
+     - -10.3
+   * -
+     - ss_hot
+     - 8.52
+     - 9.25
+     - 30.2
+     - -7.8
+   * -
+     - ss_cold
+     - 8.30
+     - 9.19
+     - 30.5
+     - -7.6
+   * -
+     - ff_cold
+     - 9.66
+     - 12.9
+     - 30.3
+     - -15.2
+   * - D. C1 and C2 at 0.8, code 15, 0.51 ns phases
+     - tt
+     - 8.39
+     - 9.18
+     - 30.8
+     - -9.6
+   * -
+     - ss_hot
+     - 7.98
+     - 7.85
+     - 29.9
+     - -7.7
+   * -
+     - ss_cold
+     - 7.70
+     - 7.76
+     - 29.8
+     - -7.5
+   * -
+     - ff_cold
+     - 8.92
+     - 11.15
+     - 31.1
+     - -13.7
+
+Attempt D is the design. It meets every filter row at typical. At the slow
+corners the high MIM capacitance and the narrower phases take the bandwidth
+below 8 MHz and the rejection below 30 dB. Both misses stand in
+``signoff/pending``. The loss is lowest at the slow corners, where the
+phases are narrowest (0.45 ns), and highest at ff_cold, where they are
+widest (0.54 ns). The phase width was set by weakening the second PMOS of
+the phase driver to 4.5 um, which delays each rising edge. Scratch
+transients of the ladder with pulse-source phases ranked the candidates
+before each run; at typical they agreed with the filter bench within
+0.1 dB of loss and 0.2 dB of rejection.
+
+Every figure above is taken at the code written in the bench. The trimmed
+code will differ from corner to corner once the model picks it, and the
+corner figures are to be taken again then.

@@ -1,0 +1,240 @@
+// ============================================================================
+// ankaline_cal.sv
+// Hill-climb calibration of the T-section capacitor code
+// ============================================================================
+
+module ankaline_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [4:0] start_code,
+    input  logic [3:0] trim_offset,
+    input  logic       cmp_out,
+    output logic [4:0] code,
+    output logic       run,
+    output logic       det_enable,
+    output logic       sample_a,
+    output logic       sample_b,
+    output logic       cmp_clk,
+    output logic       swap,
+    output logic       busy,
+    output logic       done
+);
+
+    // ------------------------------------------------------------ timing
+    // Cycles of the 25 MHz clock. WAKE_CYCLES covers the bias of the
+    // preamplifier and detector after det_enable rises, SETTLE_CYCLES the
+    // notch and the detector after each code change. The detector is slowest
+    // at low levels on the slow cold corner, where one cycle left a
+    // neighbouring code 2 mV apart instead of 27 mV.
+    localparam int WAKE_CYCLES    = 4;
+    localparam int SETTLE_CYCLES  = 2;
+    localparam int DECISION_LIMIT = 80;
+
+    localparam int COUNT_BITS    = 4;
+    localparam int DECISION_BITS = 7;
+
+    typedef enum logic [3:0] {
+        IDLE,
+        WAKE,
+        TRACK_A,
+        TRACK_B,
+        HOLD_B,
+        FIRE_DIRECT,
+        RESET_SWAPPED,
+        FIRE_SWAPPED
+    } state_t;
+
+    state_t                   state;
+    logic [COUNT_BITS-1:0]    count;
+    logic [DECISION_BITS-1:0] decisions;
+    logic [4:0]               current;
+    logic [4:0]               left;
+    logic                     left_valid;
+    logic                     upward;
+    logic                     agreed;
+    logic                     direct_result;
+    logic                     start_seen;
+
+    // ------------------------------------------------------------ neighbours
+    logic       at_end;
+    logic       step_up;
+    logic [4:0] neighbour;
+    logic [4:0] behind;
+    logic       behind_valid;
+
+    assign at_end       = upward ? (current == 5'd31) : (current == 5'd0);
+    assign step_up      = upward ^ at_end;
+    assign neighbour    = step_up ? current + 5'd1 : current - 5'd1;
+    assign behind       = step_up ? current - 5'd1 : current + 5'd1;
+    assign behind_valid = step_up ? (current != 5'd0) : (current != 5'd31);
+
+    // ------------------------------------------------------------ trim
+    logic signed [6:0] trimmed;
+    logic        [4:0] final_code;
+
+    assign trimmed = $signed({2'b00, current}) + $signed({{3{trim_offset[3]}}, trim_offset});
+
+    // Negative sums clamp to 0, sums of 32 and above to 31.
+    assign final_code = trimmed[6] ? 5'd0 : trimmed[5] ? 5'd31 : trimmed[4:0];
+
+    // ------------------------------------------------------------ decision
+    // The direct firing reads 1 when the current code's level (det_a) is the
+    // larger; the swapped firing reads 1 when the neighbour's is. They agree
+    // when the difference exceeds the comparator offset.
+    logic agree;
+    logic neighbour_smaller;
+    logic last_decision;
+
+    assign agree             = direct_result != cmp_out;
+    assign neighbour_smaller = direct_result;
+    assign last_decision     = decisions == DECISION_LIMIT - 1;
+
+    // ------------------------------------------------------------ sequencer
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            count         <= '0;
+            decisions     <= '0;
+            current       <= 5'd16;
+            left          <= 5'd16;
+            left_valid    <= 1'b0;
+            upward        <= 1'b0;
+            agreed        <= 1'b0;
+            direct_result <= 1'b0;
+            start_seen    <= 1'b0;
+            code          <= 5'd16;
+            run           <= 1'b1;
+            det_enable    <= 1'b0;
+            sample_a      <= 1'b0;
+            sample_b      <= 1'b0;
+            cmp_clk       <= 1'b0;
+            swap          <= 1'b0;
+            busy          <= 1'b0;
+            done          <= 1'b0;
+        end else begin
+            start_seen <= start;
+
+            case (state)
+                IDLE: begin
+                    if (start && !start_seen) begin
+                        current    <= start_code;
+                        code       <= start_code;
+                        upward     <= start_code < 5'd16;
+                        left_valid <= 1'b0;
+                        agreed     <= 1'b0;
+                        decisions  <= '0;
+                        count      <= '0;
+                        run        <= 1'b0;
+                        det_enable <= 1'b1;
+                        sample_a   <= 1'b1;
+                        sample_b   <= 1'b1;
+                        busy       <= 1'b1;
+                        done       <= 1'b0;
+                        state      <= WAKE;
+                    end
+                end
+
+                WAKE: begin
+                    if (count == WAKE_CYCLES - 1) begin
+                        count <= '0;
+                        state <= TRACK_A;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // The code may change on the edge that opens sample_a: the
+                // detector's output filter keeps the new level off the hold
+                // capacitor for several nanoseconds.
+                TRACK_A: begin
+                    if (count == SETTLE_CYCLES - 1) begin
+                        count    <= '0;
+                        sample_a <= 1'b0;
+                        code     <= neighbour;
+                        upward   <= step_up;
+                        state    <= TRACK_B;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                TRACK_B: begin
+                    if (count == SETTLE_CYCLES - 1) begin
+                        count    <= '0;
+                        sample_b <= 1'b0;
+                        state    <= HOLD_B;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                HOLD_B: begin
+                    cmp_clk <= 1'b1;
+                    state   <= FIRE_DIRECT;
+                end
+
+                FIRE_DIRECT: begin
+                    direct_result <= cmp_out;
+                    cmp_clk       <= 1'b0;
+                    swap          <= 1'b1;
+                    state         <= RESET_SWAPPED;
+                end
+
+                RESET_SWAPPED: begin
+                    cmp_clk <= 1'b1;
+                    state   <= FIRE_SWAPPED;
+                end
+
+                FIRE_SWAPPED: begin
+                    cmp_clk   <= 1'b0;
+                    swap      <= 1'b0;
+                    decisions <= decisions + 1'b1;
+
+                    // Before the first agreed decision a tie steps on, so that a
+                    // start where the preamplifier clips on both codes keeps moving.
+                    if (!agree && !agreed && !last_decision) begin
+                        left       <= current;
+                        left_valid <= 1'b1;
+                        current    <= neighbour;
+                        code       <= neighbour;
+                        sample_a   <= 1'b1;
+                        sample_b   <= 1'b1;
+                        state      <= TRACK_A;
+                    end else if (agree && neighbour_smaller && !last_decision) begin
+                        left       <= current;
+                        left_valid <= 1'b1;
+                        current    <= neighbour;
+                        code       <= neighbour;
+                        agreed     <= 1'b1;
+                        sample_a   <= 1'b1;
+                        sample_b   <= 1'b1;
+                        state      <= TRACK_A;
+                    end else if (agree && behind_valid && !(left_valid && behind == left)
+                                 && !last_decision) begin
+                        // The current code is the smaller: look at the other side
+                        // before moving.
+                        left       <= neighbour;
+                        left_valid <= 1'b1;
+                        code       <= current;
+                        upward     <= !upward;
+                        agreed     <= 1'b1;
+                        sample_a   <= 1'b1;
+                        sample_b   <= 1'b1;
+                        state      <= TRACK_A;
+                    end else begin
+                        code       <= final_code;
+                        run        <= 1'b1;
+                        det_enable <= 1'b0;
+                        busy       <= 1'b0;
+                        done       <= 1'b1;
+                        state      <= IDLE;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

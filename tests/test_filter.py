@@ -1,0 +1,246 @@
+# ============================================================================
+# test_filter.py
+# Filter figures against a known sixth-order Butterworth
+# ============================================================================
+
+import os
+
+# one BLAS thread, set before numpy loads
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np
+import pytest
+
+from ankaline_meas import MeasurementError
+from ankaline_meas import filter as meas
+
+AMPLITUDE  = 7.3e-3
+LOSS_DB    = 5.2
+REFLECTION = 0.85
+SETTLE_S   = 0.5e-6
+POWER_W    = 8.5e-3
+
+
+# ---------------------------------------------------------------- reference filter
+def butterworth(frequency_mhz, centre_mhz, bandwidth_mhz):
+    """S21 and S11 of a sixth-order Butterworth bandpass with flat loss."""
+    frequency = np.asarray(frequency_mhz, dtype=float)
+    p = 1j * (frequency**2 - centre_mhz**2) / (frequency * bandwidth_mhz)
+    denominator = (p + 1) * (p**2 + p + 1)
+    s21 = 10 ** (-LOSS_DB / 20) / denominator
+    s11 = REFLECTION * np.exp(0.4j) * p**3 / denominator
+    return s21, s11
+
+
+def exact_edges(centre_mhz, bandwidth_mhz):
+    """Frequencies where the reference falls 3.0 dB below its peak."""
+    omega = (10 ** 0.3 - 1) ** (1 / 6) * bandwidth_mhz
+    root = np.sqrt(omega**2 + 4 * centre_mhz**2)
+    return (root - omega) / 2, (root + omega) / 2
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+# ---------------------------------------------------------------- file writer
+def write_multitone(path, centre_mhz=400.7, bandwidth_mhz=13.3, step=0.25e-9,
+                    header=meas.COLUMNS, rows=None, tones_mhz=meas.TONES_MHZ):
+    count = int(round((SETTLE_S + meas.WINDOW_S) / step)) + 1
+    time = np.arange(count) * step
+    tones = np.asarray(tones_mhz)
+    s21, s11 = butterworth(tones, centre_mhz, bandwidth_mhz)
+    k = np.arange(tones.size)
+    phase = -np.pi * k * (k - 1) / tones.size
+
+    carrier = AMPLITUDE * np.exp(1j * (2e6 * np.pi * np.outer(time, tones) + phase))
+    source = carrier.real.sum(axis=1)
+    rf_in = (carrier * (1 + s11) / 2).real.sum(axis=1)
+    rf_out = (carrier * s21 / 2).real.sum(axis=1)
+    power = POWER_W + 1e-3 * np.sin(2 * np.pi * 400e6 * time)
+
+    # settling differs, so a wrong window moves every figure
+    settling = time < SETTLE_S - step / 2
+    rf_out[settling] = 2 * rf_out[settling] + 0.01
+    rf_in[settling] *= 0.5
+    power[settling] = 3 * POWER_W
+
+    columns = {"time": time, "v(src)": source, "v(rf_in)": rf_in,
+               "v(rf_out)": rf_out, "supply_power": power}
+    table = np.column_stack([columns[name] for name in header])
+    with open(path, "w") as stream:
+        stream.write(" " + " ".join(f"{name:<15}" for name in header) + "\n")
+        for line in rows if rows is not None else table:
+            stream.write(" " + " ".join(f"{value:.8e}" for value in line) + "\n")
+    return path
+
+
+def expected(centre_mhz, bandwidth_mhz):
+    s21, s11 = butterworth(meas.TONES_MHZ, centre_mhz, bandwidth_mhz)
+    tones = np.asarray(meas.TONES_MHZ)
+    at_centre = (db(s21[tones == 399.5][0]) + db(s21[tones == 400.5][0])) / 2
+    in_band = (tones > 396) & (tones < 404)
+
+    # the definition's edges, linear in dB between comb tones
+    comb = np.abs(tones - 400) < 15
+    comb_tones, comb_db = tones[comb], db(s21[comb])
+    peak = np.argmax(comb_db)
+    threshold = comb_db[peak] - 3
+    lower = np.interp(threshold, comb_db[:peak + 1], comb_tones[:peak + 1])
+    upper = np.interp(threshold, comb_db[peak:][::-1], comb_tones[peak:][::-1])
+
+    return {
+        "insertion_loss_db": -at_centre,
+        "rejection_350":     at_centre - db(s21[tones == 350][0]),
+        "rejection_450":     at_centre - db(s21[tones == 450][0]),
+        "s11_db":            db(s11[in_band]).max(),
+        "s11_tone":          tones[in_band][np.argmax(db(s11[in_band]))],
+        "lower":             lower,
+        "upper":             upper,
+        "exact":             exact_edges(centre_mhz, bandwidth_mhz),
+    }
+
+
+# ---------------------------------------------------------------- known answer
+@pytest.mark.parametrize("centre_mhz", [400.7, 395.6])
+def test_butterworth_figures(tmp_path, centre_mhz):
+    path = write_multitone(tmp_path / "filter.txt", centre_mhz=centre_mhz)
+    figures = meas.measure(path)
+    known = expected(centre_mhz, 13.3)
+    lower, upper = known["exact"]
+
+    assert figures["insertion_loss_db"] == pytest.approx(known["insertion_loss_db"], abs=0.01)
+    assert figures["bandwidth_mhz"] == pytest.approx(known["upper"] - known["lower"], abs=0.005)
+    assert figures["centre_mhz"] == pytest.approx((known["upper"] + known["lower"]) / 2, abs=0.005)
+    assert figures["bandwidth_mhz"] == pytest.approx(upper - lower, abs=0.1)
+    assert figures["centre_mhz"] == pytest.approx((upper + lower) / 2, abs=0.05)
+    assert figures["rejection_db"] == pytest.approx(
+        min(known["rejection_350"], known["rejection_450"]), abs=0.05)
+    assert figures["s11_db"] == pytest.approx(known["s11_db"], abs=0.05)
+    assert figures["power_mw"] == pytest.approx(POWER_W * 1e3, abs=1e-3)
+
+
+def test_reference_is_lopsided():
+    # the two centres must put the worse rejection and the worst S11 on
+    # opposite sides, or the known-answer test checks only one order
+    high = expected(400.7, 13.3)
+    low = expected(395.6, 13.3)
+    assert high["rejection_350"] - high["rejection_450"] > 1
+    assert low["rejection_350"] - low["rejection_450"] < -1
+    assert high["s11_tone"] == 396.5 and low["s11_tone"] == 403.5
+
+
+def test_flat_loss_at_fine_step(tmp_path):
+    path = write_multitone(tmp_path / "filter.txt", step=50e-12)
+    figures = meas.measure(path)
+    assert figures["insertion_loss_db"] == pytest.approx(LOSS_DB, abs=0.05)
+    assert figures["bandwidth_mhz"] == pytest.approx(13.3, abs=0.1)
+
+
+def test_step_off_the_printed_grid(tmp_path):
+    # 7001 samples a window: printed times are rounded, single steps are not exact
+    path = write_multitone(tmp_path / "filter.txt", step=meas.WINDOW_S / 7001)
+    figures = meas.measure(path)
+    assert figures["insertion_loss_db"] == pytest.approx(LOSS_DB, abs=0.05)
+
+
+def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
+    write_multitone(tmp_path / "filter.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert meas.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == list(meas.FIGURES)
+    for line in lines:
+        float(line.split(" = ")[1])
+
+
+# ---------------------------------------------------------------- worst-of picks
+def flat_responses():
+    tones = np.asarray(meas.TONES_MHZ)
+    s21 = np.where(np.abs(tones - 400) < 6, 0.5, 0.05).astype(complex)
+    s11 = np.full(tones.size, 0.1, dtype=complex)
+    return tones, s21, s11
+
+
+@pytest.mark.parametrize("worse, better", [(350.0, 450.0), (450.0, 350.0)])
+def test_rejection_takes_worse_side(worse, better):
+    tones, s21, s11 = flat_responses()
+    s21[tones == worse] = 0.5 * 10 ** (-31 / 20)
+    s21[tones == better] = 0.5 * 10 ** (-44 / 20)
+    figures = meas.figures_from_responses(tones, s21, s11, [0.0])
+    assert figures["rejection_db"] == pytest.approx(31, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst, other", [(396.5, 403.5), (403.5, 396.5)])
+def test_s11_takes_worst_in_band_tone(worst, other):
+    tones, s21, s11 = flat_responses()
+    s11[tones == worst] = 10 ** (-8 / 20)
+    s11[tones == other] = 10 ** (-11 / 20)
+    s11[tones == 395.5] = 10 ** (-1 / 20)
+    s11[tones == 404.5] = 10 ** (-1 / 20)
+    figures = meas.figures_from_responses(tones, s21, s11, [0.0])
+    assert figures["s11_db"] == pytest.approx(-8, abs=1e-6)
+
+
+# ---------------------------------------------------------------- bad input
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        meas.measure(tmp_path / "filter.txt")
+
+
+def test_missing_column(tmp_path):
+    header = ("time", "v(src)", "v(rf_out)", "supply_power")
+    path = write_multitone(tmp_path / "filter.txt", header=header)
+    with pytest.raises(MeasurementError, match=r"missing column v\(rf_in\)"):
+        meas.measure(path)
+
+
+@pytest.mark.parametrize("bad, message", [
+    ("1.0e-9 2.0e-3 x.0e-3 1.0e-3 8.0e-3", "not numeric"),
+    ("1.0e-9 2.0e-3 1.0e-3 8.0e-3", "has 4 fields"),
+    ("1.0e-9 2.0e-3 nan 1.0e-3 8.0e-3", "NaN"),
+])
+def test_garbled_line(tmp_path, bad, message):
+    path = write_multitone(tmp_path / "filter.txt")
+    lines = path.read_text().splitlines()
+    lines[5000] = bad
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match=message):
+        meas.measure(path)
+
+
+def test_command_fails_without_figures(tmp_path, capsys):
+    assert meas.main([str(tmp_path / "filter.txt")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such file" in captured.err
+
+
+def test_too_short(tmp_path):
+    path = write_multitone(tmp_path / "filter.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:6000]) + "\n")
+    with pytest.raises(MeasurementError, match="window needs"):
+        meas.measure(path)
+
+
+def test_non_uniform_grid(tmp_path):
+    path = write_multitone(tmp_path / "filter.txt")
+    lines = path.read_text().splitlines()
+    del lines[7000]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="non-uniform"):
+        meas.measure(path)
+
+
+def test_missing_tone(tmp_path):
+    tones = [tone for tone in meas.TONES_MHZ if tone != 403.5]
+    path = write_multitone(tmp_path / "filter.txt", tones_mhz=tones)
+    with pytest.raises(MeasurementError, match="403.5 MHz missing"):
+        meas.measure(path)
+
+
+def test_edge_outside_comb(tmp_path):
+    path = write_multitone(tmp_path / "filter.txt", bandwidth_mhz=40)
+    with pytest.raises(MeasurementError, match="outside the tones"):
+        meas.measure(path)
