@@ -218,3 +218,41 @@ before each run; at typical they agreed with the filter bench within
 Every figure above is taken at the code written in the bench. The trimmed
 code will differ from corner to corner once the model picks it, and the
 corner figures are to be taken again then.
+
+10. Preamplifier gain
+=====================
+
+A resistor-loaded common-source stage with 3.2 pF of coupling stayed near a
+gain of 14, held down by the transistor's output resistance and the loss of
+the coupling divider. A PMOS mirror now carries about 70% of the 1 mA, which
+lets the poly load rise to 4 kohm, and the coupling is 7.2 pF. The gain is
+18.0 at typical and 17.2 at ss, 1.62 V and -20 C, with a 25 ohm source.
+
+11. Comparator offset
+=====================
+
+With the PMOS input pair fully on from the start of each decision, the
+StrongARM had no integration gain, and latch mismatch set an offset of
+about 8 mV (one sigma over eight seeds). A weak tail, 0.3 um latch devices
+and equal inverters ahead of the SR latch bring it to about 3.5 mV. The
+input pair is PMOS because the held detector level sits between 35 and
+470 mV at ss, 1.62 V and -20 C, where an NMOS pair would not decide.
+
+12. Calibration bench and logic
+===============================
+
+The d_cosim wrapper first raised its outputs with delays of its own, which
+ngspice rejects once the analog step has passed them. Every output now moves
+on an edge of the 25 MHz system clock. Resuming a stopped transient after an
+``alter`` failed to converge, so the start codes of the two climbs reach
+the wrapper through a file and the circuit is never altered. XSPICE cuts the
+truncation tolerance to 1 by default, so the deck sets ``xtrtol=7``. The
+time step is held at 50 ps, because at 100 ps trapezoidal integration moved
+the notch about 0.2 code low.
+
+With one cycle of settling before each hold, the up climb at ss, 1.62 V and
+-20 C stopped one code early with a 2 mV margin. Each hold now waits two
+cycles. In that one run, made before the last wire load was added to the
+preamplifier, the smallest margin was 9.4 mV, about three times the typical
+comparator offset. It is not a CI row, and finding R6 is thin at that
+corner.

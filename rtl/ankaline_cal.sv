@@ -25,8 +25,8 @@ module ankaline_cal (
     // Cycles of the 25 MHz clock. WAKE_CYCLES covers the bias of the
     // preamplifier and detector after det_enable rises, SETTLE_CYCLES the
     // notch and the detector after each code change. The detector is slowest
-    // at low levels on the slow cold corner, where one cycle left a
-    // neighbouring code 2 mV apart instead of 27 mV.
+    // at low levels on the slow cold corner: there one cycle held two
+    // neighbouring codes 2 mV apart, and two cycles hold them 9 mV apart.
     localparam int WAKE_CYCLES    = 4;
     localparam int SETTLE_CYCLES  = 2;
     localparam int DECISION_LIMIT = 80;

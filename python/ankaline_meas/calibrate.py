@@ -3,13 +3,13 @@
 # Sweep and climb figures of the calibrate bench
 # ============================================================================
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .command import run
 from .wrdata import MeasurementError, read_wrdata
 
 # ---------------------------------------------------------------- bench plan
@@ -208,30 +208,7 @@ def read_node_a(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m ankaline_meas.calibrate [FOLDER]", file=sys.stderr)
-        return 2
-    if argv:
-        folder = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("calibrate: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
-    try:
-        values = figures(folder)
-    except MeasurementError as error:
-        print(f"calibrate: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.3f}")
-    return 0
+    return run("calibrate", argv, ".", figures)
 
 
 if __name__ == "__main__":

@@ -64,7 +64,7 @@ periodic noise analysis.
 | Noise figure estimate | noise | 8.0 dB | at most 12 dB (9 dB stretch) |
 | Supply at 90% to four running phases | startup | 7.8 ns | at most 20 ns |
 | Overlap of neighbouring phases | phases | 0 ps (gap 86 ps) | at most 0 ps |
-| Correct climb decisions from the best code plus and minus three | calibrate | 3 (smallest margin 48 mV) | at least 3 |
+| Correct climb decisions from the best code plus and minus three | calibrate | 3 (smallest margin 48 mV, 47 to 51 mV in five mismatch samples) | at least 3 |
 | Lowest voltage at node a during calibration | calibrate | -243 mV | none |
 At the slow corners (ss, 1.62 V, -20 and 85 C) the bandwidth (7.8 MHz) and
 the rejection (29.8 to 29.9 dB) fall short. These rows, and every part not
