@@ -96,4 +96,7 @@ The locked rows of the specification are in `signoff/ankaline.limits.toml`,
 a copy of the lock. The benches, cells, own rows and planted faults are in
 `signoff/ankaline.toml`.
 
-CI_TIME
+A whole CI run on a clean clone took 2013 s (34 minutes) on eight cores,
+most of it the four filter transients, which run side by side. The runs add
+up to about 3.3 hours of one core, so two cores would need about 100
+minutes. That estimate was not run.
