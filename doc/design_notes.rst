@@ -227,6 +227,8 @@ gain of 14, held down by the transistor's output resistance and the loss of
 the coupling divider. A PMOS mirror now carries about 70% of the 1 mA, which
 lets the poly load rise to 4 kohm, and the coupling is 7.2 pF. The gain is
 18.0 at typical and 17.2 at ss, 1.62 V and -20 C, with a 25 ohm source.
+These figures come from transient runs of the preamp schematic alone, in
+scratch decks that were not kept in the project.
 
 11. Comparator offset
 =====================
@@ -237,6 +239,9 @@ about 8 mV (one sigma over eight seeds). A weak tail, 0.3 um latch devices
 and equal inverters ahead of the SR latch bring it to about 3.5 mV. The
 input pair is PMOS because the held detector level sits between 35 and
 470 mV at ss, 1.62 V and -20 C, where an NMOS pair would not decide.
+The offsets come from runs of the strongarm schematic alone with a 40 ns
+clock at 0.4 V common mode, in scratch decks that were not kept in the
+project.
 
 12. Calibration bench and logic
 ===============================
