@@ -36,11 +36,60 @@ build/cosim/calibrate.vvp: benches/calibrate_cosim.sv rtl/ankaline_cal.sv
 test: all
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
+# Pending rows do not fail the target; run.sh says which they are.
 filter: all
-	signoff sim signoff/ankaline.toml filter --corner tt
+	bash tools/run.sh bench filter
 
 signoff: all
 	signoff run signoff/ankaline.toml
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- blocks
+# Block benches behind figures of the design notes, run on the schematics
+# at typical with plain ngspice. They are not sign-off benches.
+BLOCKS    := build/blocks
+RUN_BLOCK := bash benches/blocks/run_block.sh
+SEEDS     := 1 2 3 4 5 6 7 8
+
+.PHONY: blocks block-tsection block-preamp block-strongarm block-ladder
+
+blocks: block-tsection block-preamp block-strongarm block-ladder
+
+block-tsection: netlist
+	@mkdir -p $(BLOCKS)
+	cp benches/blocks/tsection_ac.sp $(BLOCKS)/
+	$(RUN_BLOCK) $(BLOCKS)/tsection_ac.sp best_code loss_db ideal_capacitor_loss_db
+
+block-preamp: netlist
+	@mkdir -p $(BLOCKS)
+	cp benches/blocks/preamp_gain.sp $(BLOCKS)/
+	$(RUN_BLOCK) $(BLOCKS)/preamp_gain.sp gain gain_from_input
+
+# One copy of the deck for each mismatch seed, then the spread of the offsets
+block-strongarm: netlist
+	@mkdir -p $(BLOCKS)
+	@rm -f $(BLOCKS)/strongarm_seed_*.txt
+	@for seed in $(SEEDS); do \
+	    deck=$(BLOCKS)/strongarm_offset_$$seed.sp; \
+	    sed "s/^\.option seed = .*/.option seed = $$seed/" benches/blocks/strongarm_offset.sp > $$deck; \
+	    grep -q "^\.option seed = $$seed$$" $$deck || { echo "$$deck: seed not set"; exit 1; }; \
+	    $(RUN_BLOCK) $$deck offset_mv hysteresis_mv > $(BLOCKS)/strongarm_seed_$$seed.txt || exit 1; \
+	    echo "seed $$seed: $$(tr '\n' ' ' < $(BLOCKS)/strongarm_seed_$$seed.txt)"; \
+	done
+	@cat $(BLOCKS)/strongarm_seed_*.txt | awk '/^offset_mv = / { n++; sum += $$3; square += $$3 * $$3 } \
+	    END { if (n != $(words $(SEEDS))) { print "strongarm: offsets missing"; exit 1 } \
+	          mean = sum / n; sigma = sqrt((square - n * mean * mean) / (n - 1)); \
+	          printf "offset_mean_mv = %.3f\noffset_sigma_mv = %.3f\n", mean, sigma }'
+
+# The first-cut ladder with ideal switches, as built and with the two-port 312 ps later
+block-ladder:
+	@mkdir -p $(BLOCKS)
+	cp benches/blocks/ladder_ideal.sp $(BLOCKS)/
+	sed -e 's/^\.param delay .*/.param delay    = 312e-12/' -e 's/ladder_ideal\.txt/ladder_delayed.txt/' \
+	    benches/blocks/ladder_ideal.sp > $(BLOCKS)/ladder_delayed.sp
+	grep -q '^\.param delay    = 312e-12$$' $(BLOCKS)/ladder_delayed.sp
+	cd $(BLOCKS) && ngspice -b ladder_ideal.sp > ladder_ideal.log 2>&1 && ngspice -b ladder_delayed.sp > ladder_delayed.log 2>&1
+	PYTHONPATH=python $(PYTHON) -m ankaline_meas.npath $(BLOCKS)/ladder_ideal.txt $(BLOCKS)/ladder_ideal.sp
+	PYTHONPATH=python $(PYTHON) -m ankaline_meas.npath $(BLOCKS)/ladder_delayed.txt $(BLOCKS)/ladder_delayed.sp

@@ -4,29 +4,33 @@ Ankaline noise figure estimate from linear section equivalents
 * Noise figure estimate of the filter at 400 MHz
 * ============================================================================
 
-* ---------------------------------------------------------------- filter values
-.param r0       = 50
+* ---------------------------------------------------------------- design values
+* These follow the design: path capacitors, T-section values, bias
+* resistors, switch sizes, and the phase width at half swing and the
+* two-port delay from the phases bench at typical. ron1 and ron2 are
+* overwritten with the block run's values before the noise analysis.
 .param z0       = 100
-.param paths    = 4
-.param f0       = 400e6
 .param c1       = 91e-12
 .param c2       = 45e-12
 .param ct       = 3.98e-12
 .param lt       = 39.8e-9
 .param rcoil    = 1.0
 .param rbias    = 20e3
-
-* ---------------------------------------------------------------- switches
-* Sizes as drawn in shunt_section and twoport. ron1 and ron2 are overwritten
-* with the block run's values before the noise analysis.
 .param w1       = 150
 .param nf1      = 15
 .param w2       = 75
 .param nf2      = 8
 .param lsw      = 0.15
-.param dstep    = 10e-3
+.param width    = 0.505e-9
+.param delay    = 0
 .param ron1     = 5
 .param ron2     = 10
+
+* ---------------------------------------------------------------- filter constants
+.param r0       = 50
+.param paths    = 4
+.param f0       = 400e6
+.param dstep    = 10e-3
 
 * ---------------------------------------------------------------- section equivalents
 * Each N-path section is its switch in series with a parallel tank of
@@ -57,6 +61,8 @@ Ankaline noise figure estimate from linear section equivalents
 .csparam cs_rcoil   = {rcoil}
 .csparam cs_rbias   = {rbias}
 .csparam cs_dstep   = {dstep}
+.csparam cs_width   = {width}
+.csparam cs_delay   = {delay}
 
 * ---------------------------------------------------------------- switch resistance
 * Gate at the supply, source and drain near 0 V, as in either section.
@@ -114,8 +120,10 @@ rp3    x3 0 {rp1}
 
 * ---------------------------------------------------------------- run
 * The post command (ankaline_meas.noise) reads noise_inputs.txt and adds the
-* four-path folding excess, from a harmonic-transfer analysis of the same
-* ladder with ideal switches of these resistances.
+* four-path folding excess, from a periodic time-domain analysis of the same
+* ladder with ideal switches of these resistances, width and delay. The
+* slow corners' narrower phases would lower the loss, so the typical width
+* keeps their estimate on the high side.
 .control
 set num_threads=1
 * KLU gives wrong .noise results; Sparse 1.3 is used for every analysis here.
@@ -179,6 +187,8 @@ if heard = listed
   echo "lt = $&cs_lt" >> noise_inputs.txt
   echo "rcoil = $&cs_rcoil" >> noise_inputs.txt
   echo "rbias = $&cs_rbias" >> noise_inputs.txt
+  echo "width = $&cs_width" >> noise_inputs.txt
+  echo "delay = $&cs_delay" >> noise_inputs.txt
 end
 .endc
 .end

@@ -1,6 +1,6 @@
 # ============================================================================
 # test_noise.py
-# Harmonic-transfer noise against known answers
+# Noise figure estimate and its post command
 # ============================================================================
 
 import math
@@ -9,20 +9,18 @@ import os
 # one BLAS thread, set before numpy loads
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-import numpy as np
 import pytest
 
 from ankaline_meas import MeasurementError, noise
-from ankaline_meas.npath import (REFERENCE_KELVIN, Network, fold_ratio, ladder_noise,
-                                 noise_factor, section_equivalent)
+from ankaline_meas.npath import LadderResult, ladder_noise
 
-SINC2 = np.sinc(0.25) ** 2
-
-# tt run of benches/noise.sp: switch resistances, temperature and .noise result
+# noise_inputs.txt of `signoff sim signoff/ankaline.toml noise --corner tt`
+# on the schematic, with the phase width and delay of benches/noise.sp
 TT_VALUES = {
     "ron_oneport_ohm": 5.95362, "ron_twoport_ohm": 11.9145, "nf_lti_db": 5.79576,
-    "kelvin": 300.15, "r0": 50, "z0": 100, "paths": 4, "f0": 4e8, "c1": 114e-12,
-    "c2": 57e-12, "ct": 3.98e-12, "lt": 39.8e-9, "rcoil": 1.0, "rbias": 20e3,
+    "kelvin": 300.15, "r0": 50, "z0": 100, "paths": 4, "f0": 4e8, "c1": 91e-12,
+    "c2": 45e-12, "ct": 3.98e-12, "lt": 39.8e-9, "rcoil": 1.0, "rbias": 20e3,
+    "width": 0.505e-9, "delay": 0,
 }
 
 
@@ -30,113 +28,9 @@ def db(power_ratio):
     return 10 * math.log10(power_ratio)
 
 
-def richardson(build, harmonics=(50, 100)):
-    """Noise factor and |S21| from two truncations, extrapolated in 1/H."""
-    results = []
-    for count in harmonics:
-        net, source, ohms, output = build(count)
-        gain, densities, fundamental = net.solve(source, ohms, output, 1e3)
-        densities.pop("load", None)
-        results.append((noise_factor(densities, fundamental, "source"), abs(2 * gain)))
-    (f1, g1), (f2, g2) = results
-    return 2 * f2 - f1, 2 * g2 - g1
-
-
-# ---------------------------------------------------------------- linear networks
-@pytest.mark.parametrize("kelvin, expected", [(REFERENCE_KELVIN, 1.5), (2 * REFERENCE_KELVIN, 2.0)])
-def test_series_resistor(kelvin, expected):
-    net = Network(400e6)
-    net.resistor("source", "in", None, 50, REFERENCE_KELVIN)
-    net.resistor("series", "in", "out", 25, kelvin)
-    net.resistor("load", "out", None, 50)
-    gain, densities, fundamental = net.solve("in", 50, "out", 0)
-    assert abs(2 * gain) == pytest.approx(100 / 125)
-    assert noise_factor(densities, fundamental, "source") == pytest.approx(expected)
-
-
 def test_linear_ladder_matches_deck():
-    ladder = noise.ladder_from(TT_VALUES)
-    factor, _ = ladder_noise(ladder)
+    factor = ladder_noise(noise.ladder_from(TT_VALUES), switched=False).factor
     assert db(factor) == pytest.approx(TT_VALUES["nf_lti_db"], abs=0.005)
-
-
-# ---------------------------------------------------------------- switched sections
-def test_one_port_section():
-    # four paths at a node between 50 ohm source and load; with a constant
-    # loop impedance the folding has a closed form (zeta = 25 / (25 + Rsw))
-    switch = 5.0
-
-    def build(count):
-        net = Network(400e6, count)
-        net.resistor("source", "x", None, 50, REFERENCE_KELVIN)
-        net.resistor("load", "x", None, 50)
-        for k in range(4):
-            net.switched_capacitor(f"path{k}", ["x"], 114e-12, switch, k, REFERENCE_KELVIN)
-        return net, "x", 50, "x"
-
-    factor, s21 = richardson(build)
-    zeta = 25 / (25 + switch)
-    transfer = 1 - zeta * (1 - SINC2)
-    folded = zeta**2 * SINC2 * (1 - SINC2) + zeta**2 * (1 - SINC2) * 4 * switch / 50
-    assert 20 * math.log10(s21) == pytest.approx(20 * math.log10(transfer), abs=0.02)
-    assert db(factor) == pytest.approx(db(1 + folded / transfer**2), abs=0.02)
-    assert db(factor) > 0.5
-
-
-def test_two_port_section():
-    # series section between 200 ohm ends: the staircase sees both switches
-    # and both ends, which the linear equivalent turns into the shunt rp
-    switch, ends = 10.0, 200.0
-
-    def build(count):
-        net = Network(400e6, count)
-        net.resistor("source", "a", None, ends, REFERENCE_KELVIN)
-        net.resistor("load", "b", None, ends)
-        for k in range(4):
-            net.switched_capacitor(f"path{k}", ["a", "b"], 57e-12, switch, k, REFERENCE_KELVIN)
-        return net, "a", ends, "b"
-
-    # this section converges late, so it takes finer truncations
-    _, s21 = richardson(build, harmonics=(100, 200))
-    shunt = (ends + switch) / 2 * SINC2 / (1 - SINC2)
-    branch = switch + ends
-    middle = shunt * branch / (shunt + branch)
-    expected = 2 * middle / (branch + middle) * ends / branch
-    assert 20 * math.log10(s21) == pytest.approx(20 * math.log10(expected), abs=0.05)
-
-    linear = Network(400e6)
-    linear.resistor("source", "a", None, ends, REFERENCE_KELVIN)
-    linear.resistor("load", "b", None, ends)
-    section_equivalent(linear, "mid", ["a", "b"], 57e-12, switch, ends, REFERENCE_KELVIN)
-    assert abs(2 * linear.solve("a", ends, "b", 0)[0]) == pytest.approx(expected, rel=1e-9)
-
-
-@pytest.mark.parametrize("offset_hz", [1e3, 2e6])
-def test_one_port_equivalent(offset_hz):
-    # the linear equivalent must track the switched section near the centre;
-    # further out the switched response is no longer a single tank
-    def switched(count):
-        net = Network(400e6, count)
-        net.resistor("source", "x", None, 50, REFERENCE_KELVIN)
-        net.resistor("load", "x", None, 50)
-        for k in range(4):
-            net.switched_capacitor(f"path{k}", ["x"], 114e-12, 5.0, k, REFERENCE_KELVIN)
-        return net
-
-    gains = [abs(2 * switched(count).solve("x", 50, "x", offset_hz)[0]) for count in (100, 200)]
-    linear = Network(400e6)
-    linear.resistor("source", "x", None, 50, REFERENCE_KELVIN)
-    linear.resistor("load", "x", None, 50)
-    section_equivalent(linear, "in", ["x"], 114e-12, 5.0, 25.0, REFERENCE_KELVIN)
-    expected = abs(2 * linear.solve("x", 50, "x", offset_hz)[0])
-    assert 20 * math.log10(2 * gains[1] - gains[0]) == pytest.approx(
-        20 * math.log10(expected), abs=0.02)
-
-
-def test_fold_ratio():
-    assert fold_ratio(4) == pytest.approx(1 / SINC2 - 1)
-    assert fold_ratio(4) == pytest.approx(0.2337, abs=1e-4)
-    assert fold_ratio(64) < 1e-3
 
 
 # ---------------------------------------------------------------- post command
@@ -146,20 +40,38 @@ def write_values(path, values):
 
 
 def test_command_prints_estimate(tmp_path, monkeypatch, capsys):
-    # the extrapolation itself is covered above; a stand-in keeps this fast
-    monkeypatch.setattr(noise, "extrapolated", lambda ladder, harmonics: (10 ** 0.81, 0.125))
     write_values(tmp_path / "noise_inputs.txt", TT_VALUES)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    figures = dict(line.split(" = ") for line in lines if " = " in line)
-    assert any("estimate" in line and "=" not in line for line in lines)
-    assert float(figures["nf_db"]) == pytest.approx(8.1, abs=0.01)
-    assert float(figures["fold_excess_db"]) == pytest.approx(8.1 - 5.79576, abs=0.01)
-    assert float(figures["lptv_loss_db"]) == pytest.approx(9.03, abs=0.01)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in lines if " = " in line)}
+    assert any("jitter" in line and "=" not in line for line in lines)
+    assert set(figures) == {"fold_excess_db", "ladder_loss_db", "available_loss_db", "nf_db"}
+    # figures of this run when written: 7.588, 7.535, 7.487 and 1.792 dB
+    assert figures["nf_db"] == pytest.approx(7.588, abs=0.01)
+    assert figures["ladder_loss_db"] == pytest.approx(7.535, abs=0.01)
+    assert figures["nf_db"] == pytest.approx(TT_VALUES["nf_lti_db"] + figures["fold_excess_db"],
+                                             abs=1e-3)
+    assert figures["nf_db"] >= figures["available_loss_db"]
+    assert figures["available_loss_db"] <= figures["ladder_loss_db"]
 
 
-def test_deck_disagreement_fails(tmp_path):
+@pytest.mark.parametrize("delay, width", [(0, 0.505e-9), (312e-12, 0.45e-9), (0, 0.625e-9)])
+def test_noise_figure_at_least_available_loss(delay, width):
+    figures = noise.estimate({**TT_VALUES, "delay": delay, "width": width})
+    assert figures["nf_db"] >= figures["available_loss_db"]
+
+
+def test_noise_below_available_loss_fails(monkeypatch):
+    # a model that lost some of its noise sources
+    broken = LadderResult(factor=10 ** 0.6, s21=10 ** -0.4, available_gain=10 ** -0.75)
+    monkeypatch.setattr(noise, "switched", lambda ladder, nodes: broken)
+    with pytest.raises(MeasurementError, match="below the ladder's available loss"):
+        noise.estimate(TT_VALUES)
+
+
+def test_deck_disagreement_fails():
     values = {**TT_VALUES, "nf_lti_db": TT_VALUES["nf_lti_db"] - 0.3}
     with pytest.raises(MeasurementError, match="same network"):
         noise.estimate(values)
@@ -167,7 +79,17 @@ def test_deck_disagreement_fails(tmp_path):
 
 def test_unconverged_fails():
     with pytest.raises(MeasurementError, match="not converged"):
-        noise.estimate(TT_VALUES, harmonics=(12, 24, 48))
+        noise.estimate(TT_VALUES, nodes=2)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("width", 0.7e-9, "overlaps the next phase"),
+    ("width", 0, "width must be positive"),
+    ("delay", -1e-12, "delay must be positive"),
+])
+def test_bad_timing_fails(name, value, message):
+    with pytest.raises(MeasurementError, match=message):
+        noise.ladder_from({**TT_VALUES, name: value})
 
 
 def test_missing_file(tmp_path, capsys):
@@ -177,11 +99,12 @@ def test_missing_file(tmp_path, capsys):
     assert "no such file" in captured.err
 
 
-def test_missing_value(tmp_path):
+@pytest.mark.parametrize("name", ["ron_twoport_ohm", "width", "delay"])
+def test_missing_value(tmp_path, name):
     values = dict(TT_VALUES)
-    del values["ron_twoport_ohm"]
+    del values[name]
     path = write_values(tmp_path / "noise_inputs.txt", values)
-    with pytest.raises(MeasurementError, match="missing ron_twoport_ohm"):
+    with pytest.raises(MeasurementError, match=f"missing {name}"):
         noise.estimate(noise.read_values(path))
 
 

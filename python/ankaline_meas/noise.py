@@ -7,21 +7,23 @@ import math
 import sys
 from pathlib import Path
 
-from .npath import Ladder, ladder_noise
+from .npath import QUADRATURE, Ladder, ladder_noise
 from .command import run
 from .wrdata import MeasurementError
 
-HARMONICS   = (25, 50, 100)
 AGREEMENT   = 0.05
-CONVERGENCE = 0.1
+CONVERGENCE = 0.01
 KEYS = {
     "ron_oneport_ohm": "ron_oneport", "ron_twoport_ohm": "ron_twoport",
     "kelvin": "kelvin", "r0": "r0", "z0": "z0", "paths": "paths", "f0": "f0",
     "c1": "c1", "c2": "c2", "ct": "ct", "lt": "lt", "rcoil": "rcoil", "rbias": "rbias",
+    "width": "width", "delay": "delay",
 }
 NOTE = ("noise: nf_db is an estimate at 400 MHz, .noise of the linear section equivalents "
-        "plus the four-path folding excess from a harmonic-transfer analysis with ideal "
-        "switches, since ngspice has no periodic noise analysis")
+        "plus the four-path folding excess of a periodic time-domain analysis with ideal "
+        "switches, since ngspice has no periodic noise analysis; it leaves out the "
+        "switches' channel noise while they turn on and off, clock and driver jitter, "
+        "noise coupled through the switch gates, and the capacitor banks' switches")
 
 
 # ---------------------------------------------------------------- input
@@ -57,52 +59,52 @@ def ladder_from(values):
     fields = {field: values[key] for key, field in KEYS.items()}
     fields["paths"] = int(round(fields["paths"]))
     for field, value in fields.items():
-        if value <= 0:
+        if value < 0 or (value == 0 and field != "delay"):
             raise MeasurementError(f"{field} must be positive, got {value}")
+    if fields["width"] > 1 / (fields["f0"] * fields["paths"]):
+        raise MeasurementError(f"width {fields['width']} s overlaps the next phase")
     return Ladder(**fields)
 
 
 # ---------------------------------------------------------------- estimate
-def extrapolated(ladder, harmonics):
-    """Noise factor and S21 power gain, Richardson-extrapolated in 1/H.
-
-    Ideal switch edges make the truncated harmonic series converge as 1/H,
-    so two doublings give two estimates whose difference bounds the error.
-    """
-    factors, gains = [], []
-    for count in harmonics:
-        factor, s21 = ladder_noise(ladder, count)
-        factors.append(factor)
-        gains.append(abs(s21) ** 2)
-    coarse = 2 * factors[1] - factors[0]
-    fine = 2 * factors[2] - factors[1]
-    gain = 2 * gains[2] - gains[1]
-    if min(coarse, fine) <= 1 or gain <= 0:
-        raise MeasurementError("harmonic-transfer estimate is not physical")
-    spread = abs(10 * math.log10(fine / coarse))
+def switched(ladder, nodes=QUADRATURE):
+    """The switched ladder's result, with the quadrature checked by doubling it."""
+    coarse = ladder_noise(ladder, nodes_per_interval=nodes)
+    fine = ladder_noise(ladder, nodes_per_interval=2 * nodes)
+    spread = abs(10 * math.log10(fine.factor / coarse.factor))
     if spread > CONVERGENCE:
         raise MeasurementError(
-            f"harmonic-transfer estimate has not converged ({spread:.3f} dB between "
-            f"{harmonics[0]}-{harmonics[1]} and {harmonics[1]}-{harmonics[2]} harmonics)")
-    return fine, gain
+            f"the periodic noise integral has not converged ({spread:.3f} dB between "
+            f"{nodes} and {2 * nodes} points an interval)")
+    if fine.factor <= 1 or not 0 < fine.available_gain < 1:
+        raise MeasurementError("the switched ladder's estimate is not physical")
+    return fine
 
 
-def estimate(values, harmonics=HARMONICS):
+def estimate(values, nodes=QUADRATURE):
     ladder = ladder_from(values)
 
-    factor, _ = ladder_noise(ladder)
-    linear_db = 10 * math.log10(factor)
+    linear_db = 10 * math.log10(ladder_noise(ladder, switched=False).factor)
     if abs(linear_db - values["nf_lti_db"]) > AGREEMENT:
         raise MeasurementError(
             f"the deck's linear equivalent gives {values['nf_lti_db']:.3f} dB and this "
             f"model {linear_db:.3f} dB; they must describe the same network")
 
-    switched, gain = extrapolated(ladder, harmonics)
-    excess = 10 * math.log10(switched) - linear_db
+    result = switched(ladder, nodes)
+    excess = 10 * math.log10(result.factor) - linear_db
+    nf_db = values["nf_lti_db"] + excess
+    available_db = -10 * math.log10(result.available_gain)
+
+    # a passive ladder warmer than 290 K has at least its available loss as noise figure
+    if nf_db < available_db - AGREEMENT:
+        raise MeasurementError(
+            f"noise figure {nf_db:.3f} dB is below the ladder's available loss "
+            f"{available_db:.3f} dB")
     return {
-        "fold_excess_db": excess,
-        "lptv_loss_db":   -10 * math.log10(gain),
-        "nf_db":          values["nf_lti_db"] + excess,
+        "fold_excess_db":     excess,
+        "ladder_loss_db":     -20 * math.log10(abs(result.s21)),
+        "available_loss_db":  available_db,
+        "nf_db":              nf_db,
     }
 
 
