@@ -18,18 +18,24 @@ the three sections with pulse-source phases.
 
 The switches now sit on the outer side of each bit capacitor. Their junctions
 load the 50 ohm ports and the two-port nodes a and b, where a few hundred
-femtofarads are small beside the N-path capacitance. An .ac run of one
-T-section between 50 and 200 ohm gave 2.1 dB of loss at its best code with
-the switches at the midpoint, and 0.98 dB with them on the outer side.
+femtofarads are small beside the N-path capacitance. The .ac bench of one
+T-section between 50 and 200 ohm (``make block-tsection``, schematic, tt)
+gives 0.68 dB of loss at its best code, 13, with the bank as drawn. An
+earlier .ac run gave 2.1 dB with the switches at the midpoint. That figure
+and the 14 to 16 dB of the ladder come from scratch decks of a bank that
+was not kept, and are not reproducible.
 
 2. Bank switch width
 ====================
 
 At 20 um a unit the bank lost more in the switch junctions than it saved in
-channel resistance. The same .ac run of one T-section gave 0.98 dB at 20 um a
-unit, 0.69 dB at 10 um and 0.65 dB at 7 um, of which the coil's Q of 100
-accounts for 0.2 dB. The bank uses 10 um a unit, which keeps the on-state
-resistance of the most significant bit near 6 ohm.
+channel resistance. Scratch .ac runs of one T-section gave 0.98 dB at 20 um
+a unit and 0.65 dB at 7 um. Those decks were not kept, and the two figures
+are not reproducible. The bank uses 10 um a unit, which keeps the on-state
+resistance of the most significant bit near 6 ohm. At 10 um the kept bench
+(``make block-tsection``, schematic, tt) gives 0.68 dB at the best code,
+and 0.11 dB with ideal 3.98 pF capacitors and the same coil, which is the
+share of the coil's Q of 100.
 
 3. Four-path loss in the ladder
 ===============================
@@ -37,13 +43,21 @@ resistance of the most significant bit near 6 ohm.
 The three N-path sections lose far more together than apart. In scratch
 transients with pulse-source phases, the one-port section between 50 ohm
 ports lost 1.1 dB and the two-port section between 200 ohm ports lost
-2.9 dB, but the ladder with ideal T-section elements lost 7.3 dB. The CLC
-T-sections, unlike a quarter-wave line, present a low impedance to each
-N-path node at 3f0, 5f0 and 7f0, so the harmonic currents of the staircase
-path voltages flow freely. This is the upper end of finding R4. Doubling the
-two-port switch width to 150 um changed the loss by less than 0.2 dB, and
-rotating the two-port phases by a quarter or half period changed nothing,
-since the loss is set by the harmonic terminations and not by the switches.
+2.9 dB. Those decks were not kept, and the two figures are not
+reproducible. The kept transient of the ladder with ideal switches (5 and
+10 ohm), ideal capacitors, coils with a Q of 100, 0.51 ns phases and one
+tone at 401 MHz (``make block-ladder``) loses 7.37 dB. The CLC T-sections,
+unlike a quarter-wave line, present a low impedance to each N-path node at
+3f0, 5f0 and 7f0, so the harmonic currents of the staircase path voltages
+flow freely. This is the upper end of finding R4.
+
+A scratch run with the two-port switch width doubled to 150 um changed the
+loss by less than 0.2 dB (not reproducible). Rotating the two-port phases
+by a whole quarter or half period only renames the paths and changes
+nothing. A delay of part of a quarter period does matter: the same ladder
+with the two-port phases 312 ps after the shunt phases loses 5.65 dB
+(``make block-ladder``). The loss is set by the harmonic terminations and
+by the sections' relative timing.
 
 4. Phase decoder timing
 =======================
@@ -65,10 +79,30 @@ came from the input buffer and was removed by trimming its P/N sizes.
 =====================
 
 The gap is a race between two gates, and its width moves with the NAND
-pull-down. NMOS widths of 4, 5 and 6 um gave 38, 20 and 10 ps at ff_cold.
-The decoder uses 4.5 um, which gives 26 ps at ff_cold and 51 ps at typical
-in the phases bench. At the slow corners the gap grows to 91 to 98 ps and
-the phases narrow to 0.48 to 0.51 ns.
+pull-down. Scratch runs with NMOS widths of 4, 5 and 6 um gave 38, 20 and
+10 ps at ff_cold, and are not reproducible. The decoder uses 4.5 um. The
+table below gives the gap at the 0.4 V switch threshold and the phase
+widths at half supply from the first cut's phases bench
+(``signoff sim signoff/ankaline.toml phases --corner CORNER``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gap (ps)
+     - Phase widths (ns)
+   * - tt
+     - 85.5
+     - 0.503 to 0.507
+   * - ff_cold
+     - 52.2
+     - 0.538 to 0.550
+   * - ss_hot
+     - 137.2
+     - 0.436 to 0.461
+   * - ss_cold
+     - 150.8
+     - 0.433 to 0.445
 
 6. Driver rise time
 ===================
@@ -76,7 +110,7 @@ the phases narrow to 0.48 to 0.51 ns.
 With a 45 to 60 um final PMOS the driver's rise at the switch gates took 66
 to 77 ps. The final stage is now 78 um of PMOS against 22 um of NMOS, which
 gives 60 ps at typical. The drivers draw about 4.6 mW of their own at
-typical, against 2.6 mW in the plan's budget, for 8.9 mW with the switch
+typical, against the 2.6 mW first budgeted, for 8.9 mW with the switch
 gates and clkgen in the phases bench.
 
 7. Measurement edges in the clock benches
@@ -95,27 +129,28 @@ figures, so they are now written to /dev/null.
 
 The first run of the whole filter at typical, with the synthesis values
 C1 = 114 pF and C2 = 57 pF at code 16, gave a bandwidth of 7.65 MHz against
-the 14 MHz design value, and 9.08 dB of loss (``signoff sim`` of the filter
+the 14 MHz then intended, and 9.08 dB of loss (``signoff sim`` of the filter
 bench, schematic). The interaction of the three sections through the
-T-sections at the clock harmonics narrows the band, where the plan expected
-switch resistance to widen it. C1 and C2 are now 0.6 of their synthesis
-values (38 and 19 units of 1.82 pF), which gave about 12 MHz in a scratch
-transient of the ladder with pulse-source phases of the same width as
-clkgen's.
+T-sections at the clock harmonics narrows the band, where switch resistance
+had been expected to widen it. C1 and C2 were first cut to 0.6 of their
+synthesis values, which gave about 12 MHz in a scratch transient of the
+ladder with pulse-source phases (not reproducible), and were then set to
+0.8 from filter runs (note 9).
 
-A harmonic analysis of the ladder with ideal switches, checked against the
-project's harmonic-transfer model to within 0.06 dB, was used to rank
-further changes. It was not a transistor run. A lower inverter impedance
-gains most: at Z0 = 70.7 ohm, with the coil at 28.1 nH and 5 and 10 ohm
-switches, it gives about 1 dB less loss, because the two-port nodes then
-work at a lower level against the same harmonic terminations. That changes
-the coil and the plan, so it is kept as a candidate for a reviewed change.
-The same analysis gives 30 to 33 dB of rejection at 350 and 450 MHz for a
-14 MHz band, well below the 41 to 44 dB of the plan's budget, because the
-lowered C1 and C2 make the skirts shallower than a linear sixth order.
-A capacitance of 1 pF at nodes a and b costs about 1.1 dB of loss, and
-raising the common C_T code lowers the loss by about 0.14 dB for each 10%
-while S11 worsens.
+A harmonic analysis of the ladder with ideal switches was then used to
+rank further changes, and it ranked Z0 = 70.7 ohm about 1 dB better than
+100 ohm. That analysis truncated the clock harmonics and left out the noise
+the switches fold from the load, and its ranking was wrong. The periodic
+time-domain model that replaced it agrees with the ideal-switch ladder
+transient within 0.001 dB on four cases (``make test``). With 5 and 10 ohm
+switches and 0.51 ns phases at 401 MHz, Z0 = 70.7 ohm (coil 28.1 nH, C2
+rescaled to 90 pF) loses 7.56 dB against 7.37 dB at 100 ohm, so Z0 stays
+at 100 ohm. The same old analysis gave 30 to 33 dB of rejection for a
+14 MHz band, 1.1 dB of loss for 1 pF at nodes a and b, and 0.14 dB less
+loss for each 10% of common C_T code. Those figures are not reproducible.
+The filter bench gives 30.8 dB of rejection at typical (note 9), well below
+the 41 to 44 dB first budgeted, because the lowered C1 and C2 make the
+skirts shallower than a linear sixth order.
 
 9. Loss, rejection and bandwidth at the corners
 ===============================================
@@ -225,23 +260,27 @@ corner figures are to be taken again then.
 A resistor-loaded common-source stage with 3.2 pF of coupling stayed near a
 gain of 14, held down by the transistor's output resistance and the loss of
 the coupling divider. A PMOS mirror now carries about 70% of the 1 mA, which
-lets the poly load rise to 4 kohm, and the coupling is 7.2 pF. The gain is
-18.0 at typical and 17.2 at ss, 1.62 V and -20 C, with a 25 ohm source.
-These figures come from transient runs of the preamp schematic alone, in
-scratch decks that were not kept in the project.
+lets the poly load rise to 4 kohm, and the coupling is 7.2 pF. The kept
+bench (``make block-preamp``, preamp schematic alone, .ac at 400 MHz, tt)
+gives a small-signal gain of 18.0 from the open-circuit voltage of a 25 ohm
+source, and 18.4 from the input node. The gain of 14 of the first stage and
+the 17.2 at ss, 1.62 V and -20 C come from scratch transients that were not
+kept, and are not reproducible.
 
 11. Comparator offset
 =====================
 
 With the PMOS input pair fully on from the start of each decision, the
 StrongARM had no integration gain, and latch mismatch set an offset of
-about 8 mV (one sigma over eight seeds). A weak tail, 0.3 um latch devices
-and equal inverters ahead of the SR latch bring it to about 3.5 mV. The
-input pair is PMOS because the held detector level sits between 35 and
-470 mV at ss, 1.62 V and -20 C, where an NMOS pair would not decide.
-The offsets come from runs of the strongarm schematic alone with a 40 ns
-clock at 0.4 V common mode, in scratch decks that were not kept in the
-project.
+about 8 mV (one sigma over eight seeds, a scratch deck that was not kept,
+not reproducible). A weak tail, 0.3 um latch devices and equal inverters
+ahead of the SR latch bring it down. The kept bench (``make
+block-strongarm``, strongarm schematic alone, 40 ns clock, 0.4 V common
+mode, tt with the kit's mismatch on, seeds 1 to 8) gives an offset of
+3.49 mV one sigma, with a mean of 0.69 mV, in steps of 0.5 mV. The input
+pair is PMOS because the held detector level sits between 35 and 470 mV at
+ss, 1.62 V and -20 C, where an NMOS pair would not decide. That range
+comes from a scratch run and is not reproducible.
 
 12. Calibration bench and logic
 ===============================

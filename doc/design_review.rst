@@ -5,11 +5,13 @@ Ankaline design review record
 1. Findings
 ===========
 
-The plan was reviewed against the specification before any circuit was
-designed, by readers who had no part in it. Each finding below was worked as
-a concrete case. The table gives the failing case, its severity, the fix now
-in the design, and the bench or row that covers it. Rows marked *waits* name
-a part that is not built yet and stands in ``signoff/pending``.
+Each finding below is a failing case of the Ankaline design, worked as a
+concrete case. R1 to R14 were raised before and during the first cut, and
+R15 to R25 against the first cut on transistors. The table gives the
+failing case, its severity, the fix, and the test or run that covers it.
+Rows marked *waits* name a part that is not built yet and stands in
+``signoff/pending``. Rows marked *pending* have their fix planned and not
+yet in the design.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +21,7 @@ a part that is not built yet and stands in ``signoff/pending``.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1
      - Two edge-triggered TSPC flip-flops in a Johnson ring on one 800 MHz
        edge step through four states, so the phases ran at 200 MHz.
@@ -38,13 +40,15 @@ a part that is not built yet and stands in ``signoff/pending``.
      - ``phases.overlap_ps`` at most 0 ps (own row ``phase_overlap``),
        every corner. ``insertion_loss`` at typical.
    * - R3
-     - Equations (1) and (5) of the reference as printed give 6 dB for the
-       two-port alone and diverge for ideal switches.
+     - Equations (1) and (5) of "Design of All-Passive Higher-Order CMOS
+       N-Path Filters" as printed give 6 dB for the two-port alone and
+       diverge for ideal switches.
      - Blocks model agreement and noise
      - C_2port = N C2 / 2 = Ls / Z0\ :sup:`2`, and each section's harmonic
        loss from the network's admittance at 3f0, 5f0 and 7f0.
      - Model unit test and ``model_agreement``: *waits* for the model.
-       The noise bench uses the N C / 2 equivalent now.
+       The noise estimate's switched model gives sinc\ :sup:`2`\ (π/4)
+       for ideal paths between equal terminations (``make test``).
    * - R4
      - The four-path loss was budgeted at 3 dB and at 5.9 dB.
      - Eats most of the loss margin
@@ -76,13 +80,18 @@ a part that is not built yet and stands in ``signoff/pending``.
      - Bias resistors on the off bank bits traded loss against settling.
      - Eats a third of the loss margin
      - No bias network. At the -15 dBm pilot no off bit turns on.
-     - ``insertion_loss`` with the bank as drawn. ``calibrate`` margin at
-       the 16 to 15 step.
+     - ``insertion_loss`` with the bank as drawn. ``calibrate`` prints the
+       lowest voltage at node a during calibration at typical. No climb
+       makes the 16 to 15 step, where every bit toggles, so no bench covers
+       that step.
    * - R9
      - A 12 MHz Butterworth has only -11 dB S11 at 396 and 404 MHz.
      - Eats the input match margin
-     - Design bandwidth 14 MHz.
-     - ``input_match`` and ``bandwidth``, every corner.
+     - No separate design bandwidth. C1 and C2 were set from filter runs
+       at 0.8 of their synthesis values (design notes, note 9), which give
+       9.18 MHz and -9.6 dB of S11 at typical.
+     - ``input_match`` and ``bandwidth``, every corner. The bandwidth
+       misses at ss_hot and ss_cold and is pending.
    * - R10
      - A fallback code hid a failed model.
      - Lets a failing row pass
@@ -120,11 +129,161 @@ a part that is not built yet and stands in ``signoff/pending``.
        reversing at the end codes, and the decision limit is raised.
      - ``calibrate``. The logic bench climbs from every start code:
        *waits*.
+   * - R15
+     - The filter bench's tones at 400 ± (k + 0.5) MHz sit on each
+       other's images at 800 MHz - f. One phase 10 ps late puts an image at
+       -37.5 dBc ("Ladder timing study: the ideal-element limit of the
+       four-path ladder", Results).
+     - Blurs every filter row by about 0.1 dB
+     - A tone plan with no tone on another's image, on a 1 MHz grid with a
+       1 µs window, the worst image printed as a figure, and tones read by
+       an exact Fourier integral rather than a uniform resampling.
+     - *pending*
+   * - R16
+     - At typical the 350 MHz tone moved 0.46 dB between the first and the
+       second microsecond of the filter window. Nodes a and b are held by
+       21 kohm against about 180 pF of path capacitance.
+     - Makes the slow-corner rejection misses unreadable
+     - Remove the slow time constant (the bias network or the bench's
+       initial state) and print each figure's drift across the window.
+     - *pending*
+   * - R17
+     - The harmonic-transfer noise model ranked Z0 = 70.7 ohm 1 dB better,
+       where an ideal-switch transient gives it 0.19 dB worse. It gave
+       8.97 dB of ladder loss beside a noise estimate of 8.0 dB, although a
+       passive ladder's noise figure is at least its available loss. It
+       truncated the clock harmonics, left out what the switches fold from
+       the load's noise, and took full-width phases.
+     - Lets a wrong noise figure pass
+     - The switched ladder is solved exactly in the time domain between
+       switching instants, with the phase width and the two-port delay as
+       inputs, and counts the load's folded noise. The noise bench prints
+       ``ladder_loss_db`` and ``available_loss_db`` beside ``nf_db``, fails
+       when ``nf_db`` is below the available loss, and names the noise it
+       leaves out.
+     - ``make test``: the model against ``benches/blocks/ladder_ideal.sp``
+       in ngspice for the first cut, the two-port 312 ps later, Z0 =
+       70.7 ohm, and 312 ps with 0.45 ns phases, each within 0.05 dB
+       (7.370, 5.649, 7.560 and 4.773 dB at 401 MHz from both). Noise
+       figure equal to the available loss at 290 K. ``noise`` at typical
+       gives 7.59 dB against 7.49 dB of available loss (schematic).
+   * - R18
+     - Documents contradicted the record: the rejection budget and the
+       synthesis values were said to hold, R9 named a 14 MHz design
+       bandwidth, R8 claimed cover from a step that no climb makes, design
+       note 5 gave gaps and widths that the phases bench does not, a test
+       labelled values as a typical run that the bench never used, and
+       documents cited a plan the project does not hold.
+     - Misleads every later decision
+     - Each corrected. Section 2 below gives the budgets against the first
+       cut. Documents cite "Design of All-Passive Higher-Order CMOS N-Path
+       Filters" or the project's own documents.
+     - ``phases`` at all four corners for design note 5. The noise test's
+       values are those of ``noise`` at typical.
+   * - R19
+     - Design notes 1, 2, 3, 8, 10 and 11 quoted figures from decks that
+       were not kept.
+     - Figures cannot be checked
+     - Block benches under ``benches/blocks`` with make targets behind the
+       figures that still matter. Every other scratch figure is marked as
+       not reproducible in its note.
+     - ``make blocks`` (``block-tsection``, ``block-preamp``,
+       ``block-strongarm``, ``block-ladder``), run once on the schematics
+       at typical.
+   * - R20
+     - On an eight-core machine loaded to about 10, CI ended failing after
+       3680 s: the filter passed its 60-minute time-out at two corners and
+       calibrate its 30-minute one at four.
+     - Fails CI
+     - Cut the cost (tone plan, step limits, the climbs' share) so that
+       every bench stays under half its time-out at that load and CI
+       within 30 minutes idle, never by longer time-outs.
+     - *pending*
+   * - R21
+     - Turning the worse climb into the better, argmin into argmax, or
+       dropping the start-code check leaves every calibrate test passing,
+       and a climb that reaches the best code and steps off still scores 3.
+     - Lets a failing row pass
+     - A known-answer test of the calibrate figures in both orders, and a
+       row that the climb ends on the notch code.
+     - *pending*
+   * - R22
+     - ``bash tools/run.sh filter`` printed the figures and exited non-zero,
+       because ``model_agreement`` is not measured until the model exists.
+     - The main command fails
+     - ``tools/run.sh`` exits 0 when the bench printed its figures and
+       every unmet row stands in ``signoff/pending``, which it names, and
+       non-zero when the bench printed no figures or an unmet row is not
+       pending. ``make filter`` does the same.
+     - ``bash tools/run.sh bench phases`` on a scratch copy of the project
+       with two extra rows: exit 1 with neither pending, 1 with one,
+       0 with both, and 1 with a deck that does not run.
+   * - R23
+     - The climbs end at code 11, the notch. At code 11 and typical the
+       filter gave 27.8 dB of rejection against 30.8 dB at code 15, which
+       the bench is written with.
+     - Blocks the rejection row at the trimmed code
+     - One trim offset chosen at typical (R12), every filter row taken at
+       the notch plus that offset at every corner, and a design whose
+       rejection does not hang on one code.
+     - *pending*
+   * - R24
+     - All three sections switch on the same instants with 0.51 ns phases.
+       With ideal switches a two-port delay of 78 to 312 ps lowers the
+       loss by 1.5 to 1.8 dB. On transistors, narrowed phases vary from
+       0.27 to 0.45 ns across the corners when set by a weakened gate.
+     - Costs loss and rejection margin
+     - A two-port delay near an eighth of the period and narrower phases,
+       with a width and a delay that do not scale with the corner as a
+       gate race does, then a rebalance. The phases bench covers each
+       section's overlap, width and delay at every corner.
+     - *pending*
+   * - R25
+     - No leaf schematic has a wire. clkgen has 378 net labels, so the
+       topology cannot be read.
+     - Minor
+     - Wires on each signal path, labels for supplies, phases and buses,
+       and netlists unchanged but for net names.
+     - *pending*
 
-2. Checks that held
-===================
+2. Budgets against the first cut
+================================
 
-The synthesis values, the T-sections as 100 ohm inverters, the DC bias of
-every node in normal operation, the rejection and power budgets, the tone
-plan with its S21 and S11 definitions, and the start-up of the
-divide-by-two were recomputed and hold.
+The table below sets the first budgets against the first cut on
+transistors. Each figure of the first cut comes from the bench named beside
+it, run on the schematic with ``signoff sim signoff/ankaline.toml BENCH``
+or the make target given. The filter figures are at code 15 and are listed
+in design note 9 and in "Ankaline", Section 2 (Results at typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - First budget
+     - First cut
+     - Held
+   * - Rejection at 350 and 450 MHz
+     - 41 to 44 dB
+     - 30.8 dB at tt, 29.8 to 29.9 dB at ss (``filter``)
+     - No
+   * - Path capacitors C1 and C2
+     - Synthesis values (114 and 57 pF)
+     - 0.8 of synthesis, 91 and 45 pF (design note 9)
+     - No
+   * - Driver power
+     - 2.6 mW
+     - About 4.6 mW (design note 6), 8.85 mW for the whole phases bench
+       at tt (``phases``)
+     - No, within the 15 mW row
+   * - Start-up of the divide-by-two
+     - Four running phases within 20 ns (the specification's row)
+     - 7.8 ns at tt (``startup``)
+     - Yes
+   * - T-sections
+     - 100 ohm inverters
+     - 0.68 dB between 50 and 200 ohm at the best code, 0.11 dB of it the
+       coil (``make block-tsection``, typical)
+     - Yes
+
+The tone plan did not hold (R15). The DC bias of every node in normal
+operation has no bench of its own and was not rerun.
