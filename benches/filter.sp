@@ -1,4 +1,4 @@
-Ankaline filter multitone at a fixed code
+Ankaline filter multitone at the trimmed code
 * ============================================================================
 * filter.sp
 * S21, S11, bandwidth and power from one multitone
@@ -8,9 +8,14 @@ Ankaline filter multitone at a fixed code
 
 * ---------------------------------------------------------------- settings
 * 20 mV peak open circuit is -30 dBm available from 50 ohm, for each tone.
-* The code is fixed here until the model picks the trimmed code.
-.param amp     = 20m
-.param code    = 15
+* trim_offset is the product constant TRIM_OFFSET of rtl/ankaline_cal.sv.
+* A code of -1 takes the notch plus trim_offset; 0 to 31 forces a code.
+.param amp         = 20m
+.param trim_offset = 4
+.param code        = -1
+.csparam trim_offset = {trim_offset}
+.csparam forced_code = {code}
+.csparam supply      = {vdd}
 
 * ---------------------------------------------------------------- supply and clock
 vvdd vdd 0 {vdd}
@@ -18,48 +23,38 @@ vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
 rclk clk_src clk_in 50
 
 * ---------------------------------------------------------------- logic levels
-vrun run 0 {vdd}
-vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vidle idle 0 0
+* set from .control before each analysis
+vrun   run   0 0
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vidle  idle  0 0
 
 * ---------------------------------------------------------------- tones
-* 385.5 to 414.5 MHz in 1 MHz steps, then 350 and 450 MHz, Schroeder phases
-vtone1  src    tone1  sin(0 {amp} 385.5e6 0 0 {180*1*0/32})
-vtone2  tone1  tone2  sin(0 {amp} 386.5e6 0 0 {180*2*1/32})
-vtone3  tone2  tone3  sin(0 {amp} 387.5e6 0 0 {180*3*2/32})
-vtone4  tone3  tone4  sin(0 {amp} 388.5e6 0 0 {180*4*3/32})
-vtone5  tone4  tone5  sin(0 {amp} 389.5e6 0 0 {180*5*4/32})
-vtone6  tone5  tone6  sin(0 {amp} 390.5e6 0 0 {180*6*5/32})
-vtone7  tone6  tone7  sin(0 {amp} 391.5e6 0 0 {180*7*6/32})
-vtone8  tone7  tone8  sin(0 {amp} 392.5e6 0 0 {180*8*7/32})
-vtone9  tone8  tone9  sin(0 {amp} 393.5e6 0 0 {180*9*8/32})
-vtone10 tone9  tone10 sin(0 {amp} 394.5e6 0 0 {180*10*9/32})
-vtone11 tone10 tone11 sin(0 {amp} 395.5e6 0 0 {180*11*10/32})
-vtone12 tone11 tone12 sin(0 {amp} 396.5e6 0 0 {180*12*11/32})
-vtone13 tone12 tone13 sin(0 {amp} 397.5e6 0 0 {180*13*12/32})
-vtone14 tone13 tone14 sin(0 {amp} 398.5e6 0 0 {180*14*13/32})
-vtone15 tone14 tone15 sin(0 {amp} 399.5e6 0 0 {180*15*14/32})
-vtone16 tone15 tone16 sin(0 {amp} 400.5e6 0 0 {180*16*15/32})
-vtone17 tone16 tone17 sin(0 {amp} 401.5e6 0 0 {180*17*16/32})
-vtone18 tone17 tone18 sin(0 {amp} 402.5e6 0 0 {180*18*17/32})
-vtone19 tone18 tone19 sin(0 {amp} 403.5e6 0 0 {180*19*18/32})
-vtone20 tone19 tone20 sin(0 {amp} 404.5e6 0 0 {180*20*19/32})
-vtone21 tone20 tone21 sin(0 {amp} 405.5e6 0 0 {180*21*20/32})
-vtone22 tone21 tone22 sin(0 {amp} 406.5e6 0 0 {180*22*21/32})
-vtone23 tone22 tone23 sin(0 {amp} 407.5e6 0 0 {180*23*22/32})
-vtone24 tone23 tone24 sin(0 {amp} 408.5e6 0 0 {180*24*23/32})
-vtone25 tone24 tone25 sin(0 {amp} 409.5e6 0 0 {180*25*24/32})
-vtone26 tone25 tone26 sin(0 {amp} 410.5e6 0 0 {180*26*25/32})
-vtone27 tone26 tone27 sin(0 {amp} 411.5e6 0 0 {180*27*26/32})
-vtone28 tone27 tone28 sin(0 {amp} 412.5e6 0 0 {180*28*27/32})
-vtone29 tone28 tone29 sin(0 {amp} 413.5e6 0 0 {180*29*28/32})
-vtone30 tone29 tone30 sin(0 {amp} 414.5e6 0 0 {180*30*29/32})
-vtone31 tone30 tone31 sin(0 {amp} 350e6 0 0 {180*31*30/32})
-vtone32 tone31 0      sin(0 {amp} 450e6 0 0 {180*32*31/32})
+* A 1 MHz grid, read over 1 us windows. The comb takes even offsets below
+* 400 MHz and odd ones above, so that no tone sits on another's four-path
+* image at 800 MHz - f. 449 MHz stands in for 450, whose image is 350.
+* Schroeder phases.
+vtone1  src    tone1  dc 0 ac 1 sin(0 {amp} 384e6 0 0 {180*1*0/18})
+vtone2  tone1  tone2  dc 0 sin(0 {amp} 386e6 0 0 {180*2*1/18})
+vtone3  tone2  tone3  dc 0 sin(0 {amp} 388e6 0 0 {180*3*2/18})
+vtone4  tone3  tone4  dc 0 sin(0 {amp} 390e6 0 0 {180*4*3/18})
+vtone5  tone4  tone5  dc 0 sin(0 {amp} 392e6 0 0 {180*5*4/18})
+vtone6  tone5  tone6  dc 0 sin(0 {amp} 394e6 0 0 {180*6*5/18})
+vtone7  tone6  tone7  dc 0 sin(0 {amp} 396e6 0 0 {180*7*6/18})
+vtone8  tone7  tone8  dc 0 sin(0 {amp} 398e6 0 0 {180*8*7/18})
+vtone9  tone8  tone9  dc 0 sin(0 {amp} 401e6 0 0 {180*9*8/18})
+vtone10 tone9  tone10 dc 0 sin(0 {amp} 403e6 0 0 {180*10*9/18})
+vtone11 tone10 tone11 dc 0 sin(0 {amp} 405e6 0 0 {180*11*10/18})
+vtone12 tone11 tone12 dc 0 sin(0 {amp} 407e6 0 0 {180*12*11/18})
+vtone13 tone12 tone13 dc 0 sin(0 {amp} 409e6 0 0 {180*13*12/18})
+vtone14 tone13 tone14 dc 0 sin(0 {amp} 411e6 0 0 {180*14*13/18})
+vtone15 tone14 tone15 dc 0 sin(0 {amp} 413e6 0 0 {180*15*14/18})
+vtone16 tone15 tone16 dc 0 sin(0 {amp} 415e6 0 0 {180*16*15/18})
+vtone17 tone16 tone17 dc 0 sin(0 {amp} 350e6 0 0 {180*17*16/18})
+vtone18 tone17 0      dc 0 sin(0 {amp} 449e6 0 0 {180*18*17/18})
 rsource src rf_in 50
 rload rf_out 0 50
 
@@ -69,13 +64,77 @@ xdut rf_in rf_out clk_in run code0 code1 code2 code3 code4 idle idle idle idle i
 * ---------------------------------------------------------------- run
 .control
 set num_threads=1
+setplot const
+
+* ---------------------------------------------------------------- notch
+* With run low every switch is open, and the input T-section's series
+* resonance shows as a notch at rf_in, as the chip's pilot sweep sees it.
+* The sweep is small-signal, at 400 MHz, over all 32 codes.
+alter vrun dc = 0
+let levels = vector(32) * 0
+let k = 0
+while k lt 32
+  let bits = k
+  foreach bit 0 1 2 3 4
+    let level = supply * (bits - 2 * floor(bits / 2))
+    alter vcode{$bit} dc = $&level
+    let bits = floor(bits / 2)
+  end
+  ac lin 1 400e6 400e6
+  let levels[k] = mag(v(rf_in))
+  destroy
+  let k = k + 1
+end
+let notch = 0
+let k = 1
+while k lt 32
+  if levels[k] lt levels[notch]
+    let notch = k
+  end
+  let k = k + 1
+end
+
+* position between codes from a parabola through the notch in dB
+let position = notch
+if notch gt 0 and notch lt 31
+  let below = db(levels[notch - 1])
+  let middle = db(levels[notch])
+  let above = db(levels[notch + 1])
+  let position = notch + 0.5 * (below - above) / (below - 2 * middle + above)
+end
+
+* ---------------------------------------------------------------- code
+let code = notch + trim_offset
+if code gt 31
+  let code = 31
+end
+if code lt 0
+  let code = 0
+end
+if forced_code ge 0
+  let code = forced_code
+end
+let bits = code
+foreach bit 0 1 2 3 4
+  let level = supply * (bits - 2 * floor(bits / 2))
+  alter vcode{$bit} dc = $&level
+  let bits = floor(bits / 2)
+end
+alter vrun dc = $&supply
+
+* ---------------------------------------------------------------- tones
+* 0.5 us of settling, then two 1 us windows, the second 0.25 us later;
+* filter.py reads both from the simulator's own points.
 save v(src) v(rf_in) v(rf_out) v(vdd) vvdd#branch
-* 0.5 us of settling, then a 2 us window: every tone sits on a 0.5 MHz bin
-tran 10p 2.5u 0.5u 20p
-linearize v(src) v(rf_in) v(rf_out) v(vdd) vvdd#branch
+tran 20p 1.5u 0 40p
 let supply_power = -v(vdd)*vvdd#branch
 set wr_singlescale
 set wr_vecnames
 wrdata filter.txt v(src) v(rf_in) v(rf_out) supply_power
+let time_points = length(time)
+echo "notch_code = $&notch"
+echo "notch_position = $&position"
+echo "code = $&code"
+echo "time_points = $&time_points"
 .endc
 .end

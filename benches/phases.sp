@@ -1,4 +1,4 @@
-Ankaline phases: clkgen and twelve loaded phase drivers
+Ankaline phases: clkgen, two-port delays and twelve loaded phase drivers
 * ============================================================================
 * phases.sp
 * Overlap, gap, period and width of the switch phases
@@ -21,18 +21,28 @@ croute1       ph1       0         60f
 croute2       ph2       0         60f
 croute3       ph3       0         60f
 
+* ---------------------------------------------------------------- two-port delays
+xdelay0       ph0       pd0       vdd   0   phase_delay
+xdelay1       ph1       pd1       vdd   0   phase_delay
+xdelay2       ph2       pd2       vdd   0   phase_delay
+xdelay3       ph3       pd3       vdd   0   phase_delay
+croute_pd0    pd0       0         60f
+croute_pd1    pd1       0         60f
+croute_pd2    pd2       0         60f
+croute_pd3    pd3       0         60f
+
 * ---------------------------------------------------------------- drivers
 xdrive_in0    ph0       g_in_0    vdd   0   phase_driver
-xdrive_two0   ph0       g_two_0   vdd   0   phase_driver
+xdrive_two0   pd0       g_two_0   vdd   0   phase_driver
 xdrive_out0   ph0       g_out_0   vdd   0   phase_driver
 xdrive_in1    ph1       g_in_1    vdd   0   phase_driver
-xdrive_two1   ph1       g_two_1   vdd   0   phase_driver
+xdrive_two1   pd1       g_two_1   vdd   0   phase_driver
 xdrive_out1   ph1       g_out_1   vdd   0   phase_driver
 xdrive_in2    ph2       g_in_2    vdd   0   phase_driver
-xdrive_two2   ph2       g_two_2   vdd   0   phase_driver
+xdrive_two2   pd2       g_two_2   vdd   0   phase_driver
 xdrive_out2   ph2       g_out_2   vdd   0   phase_driver
 xdrive_in3    ph3       g_in_3    vdd   0   phase_driver
-xdrive_two3   ph3       g_two_3   vdd   0   phase_driver
+xdrive_two3   pd3       g_two_3   vdd   0   phase_driver
 xdrive_out3   ph3       g_out_3   vdd   0   phase_driver
 
 * ---------------------------------------------------------------- switch gates
@@ -177,6 +187,30 @@ foreach k 0 1 2 3
   end
 end
 
+* ---------------------------------------------------------------- two-port delay
+* Rise and fall of each two-port gate after the input one-port gate of the
+* same phase, at half the supply, averaged over the four phases
+let delay_rise = 0
+let delay_fall = 0
+let two_width = 0
+foreach k 0 1 2 3
+  let shunt_rise = -1
+  let shunt_fall = -1
+  let two_rise = -1
+  let two_fall = -1
+  meas tran shunt_rise when v(g_in_{$k})=$&half rise=1 td=$&window to=$&stop > /dev/null
+  meas tran two_rise when v(g_two_{$k})=$&half rise=1 td=$&shunt_rise to=$&stop > /dev/null
+  meas tran shunt_fall when v(g_in_{$k})=$&half fall=1 td=$&shunt_rise to=$&stop > /dev/null
+  meas tran two_fall when v(g_two_{$k})=$&half fall=1 td=$&two_rise to=$&stop > /dev/null
+  if shunt_rise < 0 or two_rise < 0 or shunt_fall < 0 or two_fall < 0
+    echo "phases: no two-port edges after g_in_{$k}"
+    let missing = missing + 1
+  end
+  let delay_rise = delay_rise + (two_rise - shunt_rise) / 4
+  let delay_fall = delay_fall + (two_fall - shunt_fall) / 4
+  let two_width = two_width + (two_fall - two_rise) / 4
+end
+
 * ---------------------------------------------------------------- edges
 * Slowest 10% to 90% rise and fall over the twelve gates, each edge found
 * from its crossing of half the supply
@@ -241,6 +275,12 @@ else
     echo "ph{$k}_period_ns = $&period"
     echo "ph{$k}_width_ns = $&width"
   end
+  let delay_rise_ps = delay_rise * 1e12
+  let delay_fall_ps = delay_fall * 1e12
+  let two_width_ns = two_width * 1e9
+  echo "twoport_delay_ps = $&delay_rise_ps"
+  echo "twoport_fall_delay_ps = $&delay_fall_ps"
+  echo "twoport_width_ns = $&two_width_ns"
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
   echo "power_mw = $&power"

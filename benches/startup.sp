@@ -23,18 +23,28 @@ croute1       ph1       0         60f
 croute2       ph2       0         60f
 croute3       ph3       0         60f
 
+* ---------------------------------------------------------------- two-port delays
+xdelay0       ph0       pd0       vdd   0   phase_delay
+xdelay1       ph1       pd1       vdd   0   phase_delay
+xdelay2       ph2       pd2       vdd   0   phase_delay
+xdelay3       ph3       pd3       vdd   0   phase_delay
+croute_pd0    pd0       0         60f
+croute_pd1    pd1       0         60f
+croute_pd2    pd2       0         60f
+croute_pd3    pd3       0         60f
+
 * ---------------------------------------------------------------- drivers
 xdrive_in0    ph0       g_in_0    vdd   0   phase_driver
-xdrive_two0   ph0       g_two_0   vdd   0   phase_driver
+xdrive_two0   pd0       g_two_0   vdd   0   phase_driver
 xdrive_out0   ph0       g_out_0   vdd   0   phase_driver
 xdrive_in1    ph1       g_in_1    vdd   0   phase_driver
-xdrive_two1   ph1       g_two_1   vdd   0   phase_driver
+xdrive_two1   pd1       g_two_1   vdd   0   phase_driver
 xdrive_out1   ph1       g_out_1   vdd   0   phase_driver
 xdrive_in2    ph2       g_in_2    vdd   0   phase_driver
-xdrive_two2   ph2       g_two_2   vdd   0   phase_driver
+xdrive_two2   pd2       g_two_2   vdd   0   phase_driver
 xdrive_out2   ph2       g_out_2   vdd   0   phase_driver
 xdrive_in3    ph3       g_in_3    vdd   0   phase_driver
-xdrive_two3   ph3       g_two_3   vdd   0   phase_driver
+xdrive_two3   pd3       g_two_3   vdd   0   phase_driver
 xdrive_out3   ph3       g_out_3   vdd   0   phase_driver
 
 * ---------------------------------------------------------------- switch gates

@@ -30,10 +30,20 @@ cw_ph1 ph1 vss 60f
 cw_ph2 ph2 vss 60f
 cw_ph3 ph3 vss 60f
 
+* two-port phases, an eighth of a period after the shunt phases
+xdelay0 ph0 pd0 vdd vss phase_delay
+xdelay1 ph1 pd1 vdd vss phase_delay
+xdelay2 ph2 pd2 vdd vss phase_delay
+xdelay3 ph3 pd3 vdd vss phase_delay
+cw_pd0 pd0 vss 60f
+cw_pd1 pd1 vss 60f
+cw_pd2 pd2 vss 60f
+cw_pd3 pd3 vss 60f
+
 * ---------------------------------------------------------------- ladder
 xshunt_in  rf_in ph0 ph1 ph2 ph3 vdd vss shunt_section
 xt1        rf_in a t1 code0_i code1_i code2_i code3_i code4_i vdd vss tsection
-xtwoport   a b ph0 ph1 ph2 ph3 vdd vss twoport
+xtwoport   a b pd0 pd1 pd2 pd3 vdd vss twoport
 xt2        rf_out b t2 code0_i code1_i code2_i code3_i code4_i vdd vss tsection
 xshunt_out rf_out ph0 ph1 ph2 ph3 vdd vss shunt_section
 

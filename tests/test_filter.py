@@ -17,7 +17,7 @@ from ankaline_meas import filter as meas
 AMPLITUDE  = 7.3e-3
 LOSS_DB    = 5.2
 REFLECTION = 0.85
-SETTLE_S   = 0.5e-6
+STOP_S     = 1.5e-6
 POWER_W    = 8.5e-3
 
 
@@ -45,9 +45,14 @@ def db(value):
 
 # ---------------------------------------------------------------- file writer
 def write_multitone(path, centre_mhz=400.7, bandwidth_mhz=13.3, step=0.25e-9,
-                    header=meas.COLUMNS, rows=None, tones_mhz=meas.TONES_MHZ):
-    count = int(round((SETTLE_S + meas.WINDOW_S) / step)) + 1
+                    header=meas.COLUMNS, rows=None, tones_mhz=meas.TONES_MHZ,
+                    jitter=0.0, growth_per_s=0.0, image_dbc=None, stop=STOP_S):
+    count = int(round(stop / step)) + 1
     time = np.arange(count) * step
+    if jitter:
+        # uneven steps, as the simulator takes them
+        random = np.random.default_rng(7)
+        time[1:-1] += jitter * step * random.uniform(-0.5, 0.5, count - 2)
     tones = np.asarray(tones_mhz)
     s21, s11 = butterworth(tones, centre_mhz, bandwidth_mhz)
     k = np.arange(tones.size)
@@ -56,11 +61,17 @@ def write_multitone(path, centre_mhz=400.7, bandwidth_mhz=13.3, step=0.25e-9,
     carrier = AMPLITUDE * np.exp(1j * (2e6 * np.pi * np.outer(time, tones) + phase))
     source = carrier.real.sum(axis=1)
     rf_in = (carrier * (1 + s11) / 2).real.sum(axis=1)
-    rf_out = (carrier * s21 / 2).real.sum(axis=1)
+    rf_out = (carrier * s21 / 2).real.sum(axis=1) * (1 + growth_per_s * time)
+    if image_dbc is not None:
+        # each comb tone's image at 800 MHz - f, image_dbc below it
+        comb = np.isin(tones, meas.COMB_MHZ)
+        image = (AMPLITUDE * np.abs(s21[comb]) / 2 * 10 ** (image_dbc / 20)
+                 * np.cos(2e6 * np.pi * np.outer(time, 800 - tones[comb]) + 0.3))
+        rf_out += image.sum(axis=1)
     power = POWER_W + 1e-3 * np.sin(2 * np.pi * 400e6 * time)
 
-    # settling differs, so a wrong window moves every figure
-    settling = time < SETTLE_S - step / 2
+    # settling differs, so a window read too early moves every figure
+    settling = time < meas.EARLY_START_S - step / 2
     rf_out[settling] = 2 * rf_out[settling] + 0.01
     rf_in[settling] *= 0.5
     power[settling] = 3 * POWER_W
@@ -71,38 +82,49 @@ def write_multitone(path, centre_mhz=400.7, bandwidth_mhz=13.3, step=0.25e-9,
     with open(path, "w") as stream:
         stream.write(" " + " ".join(f"{name:<15}" for name in header) + "\n")
         for line in rows if rows is not None else table:
-            stream.write(" " + " ".join(f"{value:.8e}" for value in line) + "\n")
+            stream.write(" " + " ".join(f"{value:.10e}" for value in line) + "\n")
     return path
 
 
 def expected(centre_mhz, bandwidth_mhz):
     s21, s11 = butterworth(meas.TONES_MHZ, centre_mhz, bandwidth_mhz)
     tones = np.asarray(meas.TONES_MHZ)
-    at_centre = (db(s21[tones == 399.5][0]) + db(s21[tones == 400.5][0])) / 2
-    in_band = (tones > 396) & (tones < 404)
-
-    # the definition's edges, linear in dB between comb tones
-    comb = np.abs(tones - 400) < 15
-    comb_tones, comb_db = tones[comb], db(s21[comb])
-    peak = np.argmax(comb_db)
-    threshold = comb_db[peak] - 3
-    lower = np.interp(threshold, comb_db[:peak + 1], comb_tones[:peak + 1])
-    upper = np.interp(threshold, comb_db[peak:][::-1], comb_tones[peak:][::-1])
+    below, above = db(s21[tones == 398][0]), db(s21[tones == 401][0])
+    at_centre = below + (above - below) * 2 / 3
+    in_band = (tones >= 396) & (tones <= 404)
 
     return {
         "insertion_loss_db": -at_centre,
-        "rejection_350":     at_centre - db(s21[tones == 350][0]),
-        "rejection_450":     at_centre - db(s21[tones == 450][0]),
+        "rejection_low":     at_centre - db(s21[tones == 350][0]),
+        "rejection_high":    at_centre - db(s21[tones == 449][0]),
         "s11_db":            db(s11[in_band]).max(),
         "s11_tone":          tones[in_band][np.argmax(db(s11[in_band]))],
-        "lower":             lower,
-        "upper":             upper,
         "exact":             exact_edges(centre_mhz, bandwidth_mhz),
     }
 
 
 # ---------------------------------------------------------------- known answer
-@pytest.mark.parametrize("centre_mhz", [400.7, 395.6])
+def test_tone_plan_has_no_image_on_a_tone():
+    tones = set(meas.TONES_MHZ)
+    assert not [tone for tone in tones if 800 - tone in tones]
+    assert not [tone for tone in tones if tone % 400 == 0]
+    assert all(float(tone).is_integer() for tone in tones)
+
+
+def test_phasor_of_one_tone(tmp_path):
+    # 12.5 mV at 401 MHz and 0.7 rad, on uneven steps
+    random = np.random.default_rng(3)
+    time = np.cumsum(np.concatenate(([0.0], random.uniform(5e-12, 35e-12, 70000))))
+    wave = 12.5e-3 * np.cos(2e6 * np.pi * 401 * time + 0.7) + 3e-3
+    start, stop = 0.2e-6, 1.2e-6
+    window_time, window = meas.clip(time, wave, start, stop)
+    value = meas.phasors(window_time, window, [401.0, 403.0])
+    assert abs(value[0]) == pytest.approx(12.5e-3, rel=2e-3)
+    assert np.angle(value[0] * np.exp(-2e6j * np.pi * 401 * start)) == pytest.approx(0.7, abs=2e-3)
+    assert abs(value[1]) < 1e-6
+
+
+@pytest.mark.parametrize("centre_mhz", [400.7, 395.0])
 def test_butterworth_figures(tmp_path, centre_mhz):
     path = write_multitone(tmp_path / "filter.txt", centre_mhz=centre_mhz)
     figures = meas.measure(path)
@@ -110,38 +132,48 @@ def test_butterworth_figures(tmp_path, centre_mhz):
     lower, upper = known["exact"]
 
     assert figures["insertion_loss_db"] == pytest.approx(known["insertion_loss_db"], abs=0.01)
-    assert figures["bandwidth_mhz"] == pytest.approx(known["upper"] - known["lower"], abs=0.005)
-    assert figures["centre_mhz"] == pytest.approx((known["upper"] + known["lower"]) / 2, abs=0.005)
-    assert figures["bandwidth_mhz"] == pytest.approx(upper - lower, abs=0.1)
-    assert figures["centre_mhz"] == pytest.approx((upper + lower) / 2, abs=0.05)
+    assert figures["bandwidth_mhz"] == pytest.approx(upper - lower, abs=0.2)
+    assert figures["centre_mhz"] == pytest.approx((upper + lower) / 2, abs=0.1)
     assert figures["rejection_db"] == pytest.approx(
-        min(known["rejection_350"], known["rejection_450"]), abs=0.05)
+        min(known["rejection_low"], known["rejection_high"]), abs=0.05)
     assert figures["s11_db"] == pytest.approx(known["s11_db"], abs=0.05)
     assert figures["power_mw"] == pytest.approx(POWER_W * 1e3, abs=1e-3)
+    assert abs(figures["insertion_loss_drift_db"]) < 0.01
 
 
 def test_reference_is_lopsided():
     # the two centres must put the worse rejection and the worst S11 on
     # opposite sides, or the known-answer test checks only one order
     high = expected(400.7, 13.3)
-    low = expected(395.6, 13.3)
-    assert high["rejection_350"] - high["rejection_450"] > 1
-    assert low["rejection_350"] - low["rejection_450"] < -1
-    assert high["s11_tone"] == 396.5 and low["s11_tone"] == 403.5
+    low = expected(395.0, 13.3)
+    assert high["rejection_low"] - high["rejection_high"] > 1
+    assert low["rejection_low"] - low["rejection_high"] < -1
+    assert high["s11_tone"] == 396 and low["s11_tone"] == 403
 
 
-def test_flat_loss_at_fine_step(tmp_path):
-    path = write_multitone(tmp_path / "filter.txt", step=50e-12)
+def test_uneven_steps(tmp_path):
+    path = write_multitone(tmp_path / "filter.txt", step=40e-12, jitter=0.8)
     figures = meas.measure(path)
-    assert figures["insertion_loss_db"] == pytest.approx(LOSS_DB, abs=0.05)
-    assert figures["bandwidth_mhz"] == pytest.approx(13.3, abs=0.1)
+    known = expected(400.7, 13.3)
+    assert figures["insertion_loss_db"] == pytest.approx(known["insertion_loss_db"], abs=0.01)
+    lower, upper = known["exact"]
+    assert figures["bandwidth_mhz"] == pytest.approx(upper - lower, abs=0.2)
 
 
-def test_step_off_the_printed_grid(tmp_path):
-    # 7001 samples a window: printed times are rounded, single steps are not exact
-    path = write_multitone(tmp_path / "filter.txt", step=meas.WINDOW_S / 7001)
+def test_drift_across_windows(tmp_path):
+    # the output grows 10% a microsecond: the late window reads about
+    # 20 log10(1.1 / 1.075) dB less loss than the early one, give or take
+    # the ramp's leakage from the neighbouring tones
+    path = write_multitone(tmp_path / "filter.txt", growth_per_s=0.1e6)
     figures = meas.measure(path)
-    assert figures["insertion_loss_db"] == pytest.approx(LOSS_DB, abs=0.05)
+    assert figures["insertion_loss_drift_db"] == pytest.approx(
+        -20 * np.log10(1.1 / 1.075), abs=0.04)
+
+
+@pytest.mark.parametrize("level", [-40.0, -55.0])
+def test_image_level(tmp_path, level):
+    path = write_multitone(tmp_path / "filter.txt", image_dbc=level)
+    assert meas.measure(path)["image_dbc"] == pytest.approx(level, abs=0.1)
 
 
 def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
@@ -149,7 +181,9 @@ def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert meas.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == list(meas.FIGURES)
+    names = [line.split(" = ")[0] for line in lines]
+    assert names[:len(meas.FIGURES)] == list(meas.FIGURES)
+    assert "image_dbc" in names and "rejection_drift_db" in names
     for line in lines:
         float(line.split(" = ")[1])
 
@@ -162,23 +196,23 @@ def flat_responses():
     return tones, s21, s11
 
 
-@pytest.mark.parametrize("worse, better", [(350.0, 450.0), (450.0, 350.0)])
+@pytest.mark.parametrize("worse, better", [(350.0, 449.0), (449.0, 350.0)])
 def test_rejection_takes_worse_side(worse, better):
     tones, s21, s11 = flat_responses()
     s21[tones == worse] = 0.5 * 10 ** (-31 / 20)
     s21[tones == better] = 0.5 * 10 ** (-44 / 20)
-    figures = meas.figures_from_responses(tones, s21, s11, [0.0])
+    figures = meas.figures_from_responses(tones, s21, s11, 0.0)
     assert figures["rejection_db"] == pytest.approx(31, abs=1e-6)
 
 
-@pytest.mark.parametrize("worst, other", [(396.5, 403.5), (403.5, 396.5)])
+@pytest.mark.parametrize("worst, other", [(396.0, 403.0), (403.0, 396.0)])
 def test_s11_takes_worst_in_band_tone(worst, other):
     tones, s21, s11 = flat_responses()
     s11[tones == worst] = 10 ** (-8 / 20)
     s11[tones == other] = 10 ** (-11 / 20)
-    s11[tones == 395.5] = 10 ** (-1 / 20)
-    s11[tones == 404.5] = 10 ** (-1 / 20)
-    figures = meas.figures_from_responses(tones, s21, s11, [0.0])
+    s11[tones == 394] = 10 ** (-1 / 20)
+    s11[tones == 405] = 10 ** (-1 / 20)
+    figures = meas.figures_from_responses(tones, s21, s11, 0.0)
     assert figures["s11_db"] == pytest.approx(-8, abs=1e-6)
 
 
@@ -219,24 +253,24 @@ def test_command_fails_without_figures(tmp_path, capsys):
 def test_too_short(tmp_path):
     path = write_multitone(tmp_path / "filter.txt")
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:6000]) + "\n")
-    with pytest.raises(MeasurementError, match="window needs"):
+    path.write_text("\n".join(lines[:5000]) + "\n")
+    with pytest.raises(MeasurementError, match="the window needs"):
         meas.measure(path)
 
 
-def test_non_uniform_grid(tmp_path):
+def test_time_going_back(tmp_path):
     path = write_multitone(tmp_path / "filter.txt")
     lines = path.read_text().splitlines()
-    del lines[7000]
+    lines[3000], lines[3001] = lines[3001], lines[3000]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasurementError, match="non-uniform"):
+    with pytest.raises(MeasurementError, match="does not increase"):
         meas.measure(path)
 
 
 def test_missing_tone(tmp_path):
-    tones = [tone for tone in meas.TONES_MHZ if tone != 403.5]
+    tones = [tone for tone in meas.TONES_MHZ if tone != 403]
     path = write_multitone(tmp_path / "filter.txt", tones_mhz=tones)
-    with pytest.raises(MeasurementError, match="403.5 MHz missing"):
+    with pytest.raises(MeasurementError, match="403 MHz missing"):
         meas.measure(path)
 
 

@@ -11,83 +11,119 @@ from .command import run
 from .wrdata import MeasurementError, read_wrdata
 
 # ---------------------------------------------------------------- tone plan
+# Even offsets below the centre and odd ones above, so that no tone lies on
+# another's four-path image at 2 x 400 MHz - f. 449 MHz stands in for
+# 450 MHz, whose image is the 350 MHz tone.
 CENTRE_MHZ      = 400.0
-COMB_MHZ        = tuple(sorted([CENTRE_MHZ - (k + 0.5) for k in range(15)]
-                               + [CENTRE_MHZ + (k + 0.5) for k in range(15)]))
-REJECTION_MHZ   = (350.0, 450.0)
+CLOCK_MHZ       = 400.0
+COMB_MHZ        = tuple([CENTRE_MHZ - offset for offset in range(16, 0, -2)]
+                        + [CENTRE_MHZ + offset for offset in range(1, 16, 2)])
+REJECTION_MHZ   = (350.0, 449.0)
 TONES_MHZ       = tuple(sorted(COMB_MHZ + REJECTION_MHZ))
 IN_BAND_MHZ     = (396.0, 404.0)
-WINDOW_S        = 2e-6
+
+# ---------------------------------------------------------------- windows
+WINDOW_S        = 1e-6
+LATE_START_S    = 0.5e-6
+EARLY_START_S   = 0.25e-6
 EDGE_DROP_DB    = 3.0
 MISSING_TONE    = 0.1
 COLUMNS         = ("time", "v(src)", "v(rf_in)", "v(rf_out)", "supply_power")
 FIGURES         = ("insertion_loss_db", "bandwidth_mhz", "centre_mhz",
                    "rejection_db", "s11_db", "power_mw")
+DRIFTS          = ("insertion_loss_db", "bandwidth_mhz", "centre_mhz",
+                   "rejection_db", "s11_db")
 
 
-# ---------------------------------------------------------------- window
-def last_window(time, window=WINDOW_S):
-    """Index slice of the last whole window on a uniform time grid."""
-    if time.size < 3:
+# ---------------------------------------------------------------- fourier integral
+def clip(time, values, start, stop):
+    """The piecewise-linear waveform between start and stop, ends interpolated."""
+    if time.size < 2:
         raise MeasurementError(f"only {time.size} samples")
-    # the span gives the step to the printed precision; single steps are
-    # only good to a few parts in a thousand
-    steps = np.diff(time)
-    step = float(time[-1] - time[0]) / (time.size - 1)
-    if step <= 0:
-        raise MeasurementError("time does not increase")
-    if np.max(np.abs(steps - step)) > 0.01 * step:
-        worst = int(np.argmax(np.abs(steps - step)))
+    if np.any(np.diff(time) <= 0):
+        worst = int(np.argmin(np.diff(time)))
+        raise MeasurementError(f"time does not increase at t = {time[worst]:.6e} s")
+    if time[0] > start or time[-1] < stop:
         raise MeasurementError(
-            f"non-uniform time grid: step {steps[worst]:.4e} s at t = {time[worst]:.6e} s "
-            f"against {step:.4e} s (linearize before wrdata)")
-
-    count = window / step
-    samples = int(round(count))
-    if abs(count - samples) > 0.01:
-        raise MeasurementError(
-            f"a {window * 1e6:g} us window is not a whole number of {step:.4e} s steps")
-    if time.size < samples:
-        raise MeasurementError(
-            f"{time.size} samples, a {window * 1e6:g} us window needs {samples}")
-    return slice(time.size - samples, time.size), step
+            f"samples span {time[0] * 1e6:.4f} to {time[-1] * 1e6:.4f} us, "
+            f"the window needs {start * 1e6:g} to {stop * 1e6:g} us")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
 
 
-def tone_phasors(signal, step, tones_mhz=TONES_MHZ):
-    """Complex amplitude of each tone from its FFT bin (rectangular window)."""
-    samples = signal.size
-    spectrum = np.fft.rfft(signal) * (2.0 / samples)
-    bins = []
+def phasors(time, values, tones_mhz):
+    """Complex amplitude of each tone, integrated exactly through every segment.
+
+    The waveform is taken as linear between the simulator's points, so no
+    resampling grid aliases the switching products onto the bins read.
+    """
+    span = time[-1] - time[0]
+    start = time[:-1] - time[0]
+    step = np.diff(time)
+    slope = np.diff(values) / step
+    result = []
     for tone in tones_mhz:
-        position = tone * 1e6 * samples * step
-        index = int(round(position))
-        if abs(position - index) > 1e-3 or index >= spectrum.size:
-            raise MeasurementError(f"tone {tone:g} MHz does not lie on a bin of the window")
-        bins.append(index)
-    return spectrum[bins]
+        omega = 2e6 * np.pi * tone
+        turn = np.exp(-1j * omega * step)
+        # integral of (v0 + slope s) exp(-j w s) over each segment
+        flat = (1.0 - turn) / (1j * omega)
+        ramp = (turn * (1.0 + 1j * omega * step) - 1.0) / omega**2
+        segments = np.exp(-1j * omega * start) * (values[:-1] * flat + slope * ramp)
+        result.append(2.0 * np.sum(segments) / span)
+    return np.asarray(result)
+
+
+def mean(time, values):
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time))
+                 / (time[-1] - time[0]))
 
 
 # ---------------------------------------------------------------- figures
 def centre_level_db(tones_mhz, level_db):
-    """Level at 400 MHz, linear in dB between the two nearest tones."""
-    below = level_db[tones_mhz == CENTRE_MHZ - 0.5][0]
-    above = level_db[tones_mhz == CENTRE_MHZ + 0.5][0]
-    return 0.5 * (below + above)
+    """Level at 400 MHz, linear in dB between the two nearest comb tones."""
+    below = int(np.flatnonzero(tones_mhz < CENTRE_MHZ)[-1])
+    above = below + 1
+    fraction = (CENTRE_MHZ - tones_mhz[below]) / (tones_mhz[above] - tones_mhz[below])
+    return level_db[below] + fraction * (level_db[above] - level_db[below])
 
 
 def edge(tones_mhz, level_db, start, direction, threshold_db):
-    """First crossing of threshold from index start, moving by direction."""
+    """First crossing of threshold from index start, moving by direction.
+
+    The crossing is taken on the parabola in dB through the two tones that
+    bracket it and the next tone outwards (inwards at the last tone), since
+    the comb has 2 MHz steps on either side.
+    """
     index = start
     while 0 <= index + direction < len(tones_mhz):
-        inner, outer = level_db[index], level_db[index + direction]
-        if outer <= threshold_db:
-            fraction = (inner - threshold_db) / (inner - outer)
-            return tones_mhz[index] + fraction * (tones_mhz[index + direction] - tones_mhz[index])
+        inner, outer = index, index + direction
+        if level_db[outer] <= threshold_db:
+            third = outer + direction
+            if not 0 <= third < len(tones_mhz):
+                third = inner - direction
+            return crossing(tones_mhz[[inner, outer, third]],
+                            level_db[[inner, outer, third]], threshold_db)
         index += direction
     side = "lower" if direction < 0 else "upper"
     raise MeasurementError(
         f"{side} -{EDGE_DROP_DB:g} dB point lies outside the tones "
         f"{tones_mhz[0]:g} to {tones_mhz[-1]:g} MHz")
+
+
+def crossing(frequency, level_db, threshold_db):
+    """Where the parabola through three points meets threshold, between the first two."""
+    low, high = sorted(frequency[:2])
+    linear = frequency[0] + (level_db[0] - threshold_db) / (level_db[0] - level_db[1]) \
+        * (frequency[1] - frequency[0])
+    curve = np.polyfit(frequency - frequency[0], level_db - threshold_db, 2)
+    roots = np.roots(curve) + frequency[0] if curve[0] != 0 else []
+    inside = [root.real for root in np.atleast_1d(roots)
+              if abs(root.imag) < 1e-9 and low <= root.real <= high]
+    if len(inside) != 1:
+        return linear
+    return inside[0]
 
 
 def figures_from_responses(tones_mhz, s21, s11, power_w):
@@ -103,9 +139,7 @@ def figures_from_responses(tones_mhz, s21, s11, power_w):
         s21_db = 20.0 * np.log10(np.abs(s21))
         s11_db = 20.0 * np.log10(np.abs(s11))
 
-    centre_db = centre_level_db(tones, s21_db)
-
-    # passband edges, on the 1 MHz comb only
+    # passband edges, on the comb only
     comb = np.isin(tones, COMB_MHZ)
     comb_tones = tones[comb]
     comb_db = s21_db[comb]
@@ -116,14 +150,13 @@ def figures_from_responses(tones_mhz, s21, s11, power_w):
     threshold = comb_db[peak] - EDGE_DROP_DB
     lower = edge(comb_tones, comb_db, peak, -1, threshold)
     upper = edge(comb_tones, comb_db, peak, +1, threshold)
+    centre_db = centre_level_db(comb_tones, comb_db)
 
     # worse rejection side
-    rejection = []
-    for tone in REJECTION_MHZ:
-        rejection.append(centre_db - s21_db[tones == tone][0])
+    rejection = [centre_db - s21_db[tones == tone][0] for tone in REJECTION_MHZ]
 
     # worst in-band match
-    in_band = (tones > IN_BAND_MHZ[0]) & (tones < IN_BAND_MHZ[1])
+    in_band = (tones >= IN_BAND_MHZ[0]) & (tones <= IN_BAND_MHZ[1])
 
     figures = {
         "insertion_loss_db": -centre_db,
@@ -131,7 +164,7 @@ def figures_from_responses(tones_mhz, s21, s11, power_w):
         "centre_mhz":        0.5 * (upper + lower),
         "rejection_db":      min(rejection),
         "s11_db":            float(np.max(s11_db[in_band])),
-        "power_mw":          float(np.mean(power_w)) * 1e3,
+        "power_mw":          float(power_w) * 1e3,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -139,12 +172,19 @@ def figures_from_responses(tones_mhz, s21, s11, power_w):
     return figures
 
 
-def measure(path):
-    data = read_wrdata(path, COLUMNS)
-    window, step = last_window(data["time"])
+def image_level_db(tones_mhz, output, image):
+    """Worst comb image at 2 x 400 MHz - f against its own tone, in dBc."""
+    comb = np.isin(tones_mhz, COMB_MHZ)
+    ratio = np.abs(image[comb]) / np.abs(output[comb])
+    return float(20.0 * np.log10(np.max(ratio)))
 
-    source = tone_phasors(data["v(src)"][window], step)
-    strength = np.abs(source)
+
+def window_figures(data, start):
+    """Figures and worst image from one window of the transient."""
+    stop = start + WINDOW_S
+    source_time, source = clip(data["time"], data["v(src)"], start, stop)
+    carried = phasors(source_time, source, TONES_MHZ)
+    strength = np.abs(carried)
     typical = float(np.median(strength))
     if typical <= 0:
         raise MeasurementError("v(src) carries none of the tones")
@@ -153,11 +193,29 @@ def measure(path):
             raise MeasurementError(
                 f"tone {tone:g} MHz missing from v(src): {level:.3e} V against {typical:.3e} V")
 
-    rf_in = tone_phasors(data["v(rf_in)"][window], step)
-    rf_out = tone_phasors(data["v(rf_out)"][window], step)
-    s21 = 2.0 * rf_out / source
-    s11 = 2.0 * rf_in / source - 1.0
-    return figures_from_responses(TONES_MHZ, s21, s11, data["supply_power"][window])
+    time, rf_in = clip(data["time"], data["v(rf_in)"], start, stop)
+    rf_in = phasors(time, rf_in, TONES_MHZ)
+    time, rf_out = clip(data["time"], data["v(rf_out)"], start, stop)
+    images_mhz = [2 * CLOCK_MHZ - tone for tone in TONES_MHZ]
+    image = phasors(time, rf_out, images_mhz)
+    rf_out = phasors(time, rf_out, TONES_MHZ)
+    time, power = clip(data["time"], data["supply_power"], start, stop)
+
+    s21 = 2.0 * rf_out / carried
+    s11 = 2.0 * rf_in / carried - 1.0
+    figures = figures_from_responses(TONES_MHZ, s21, s11, mean(time, power))
+    return figures, image_level_db(np.asarray(TONES_MHZ), rf_out, image)
+
+
+def measure(path):
+    data = read_wrdata(path, COLUMNS)
+    figures, image = window_figures(data, LATE_START_S)
+    early, _ = window_figures(data, EARLY_START_S)
+    figures["image_dbc"] = image
+    for name in DRIFTS:
+        stem, unit = name.rsplit("_", 1)
+        figures[f"{stem}_drift_{unit}"] = figures[name] - early[name]
+    return figures
 
 
 # ---------------------------------------------------------------- command
