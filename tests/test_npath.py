@@ -265,8 +265,9 @@ def inverter(z0, f0=400e6):
 
 # Model and transient agreed within 0.001 dB on each case when this was written
 # (first cut 7.370 dB, 312 ps 5.649 dB, Z0 = 70.7 ohm 7.560 dB, 312 ps with
-# 0.45 ns 4.773 dB at 401 MHz). The ideal-element study quotes 7.61, 5.79 and
-# 7.86 dB for the first three, from another tone plan.
+# 0.45 ns 4.773 dB at 401 MHz). "Ladder timing study: the ideal-element limit
+# of the four-path ladder" quotes 7.61, 5.79 and 7.86 dB for the first three
+# from its own multitone runs; the cause of the difference was not found.
 @pytest.mark.parametrize("change", [
     {},
     {"delay": 312e-12},
