@@ -11,6 +11,16 @@ Ankaline calibration climbs with the logic in d_cosim
 .param pilot_dbm = -15
 .param pilot     = {2*sqrt(2*50*pow(10, (pilot_dbm - 30)/10))}
 
+* Trapezoidal steps of h make every L and C answer at (2/h)tan(wh/2)
+* instead of w, which at 125 ps would move the notch about 0.3 code low.
+* The pilot is pulled down through the inverse map, so that the circuit
+* sees 400 MHz. time_step must equal the step limit of the tran line.
+* The pilot is then no longer locked to the 25 MHz clock, so successive
+* holds catch the detector ripple (1 to 3 mV) at different phases.
+.param time_step = 125p
+.param pi        = {4*atan(1)}
+.param pilot_hz  = {atan(pi*400e6*time_step)/(pi*time_step)}
+
 * ---------------------------------------------------------------- supply and clocks
 * The 800 MHz clock is held low: with run low every phase stays low, and
 * a running divider would only cost simulation time.
@@ -21,7 +31,7 @@ vsystem sys_src 0 pulse(0 {vdd} 10n 50p 50p 19.95n 40n)
 rsystem sys_src sys_clk 50
 
 * ---------------------------------------------------------------- pilot and load
-vpilot  pilot_src 0 sin(0 {pilot} 400e6)
+vpilot  pilot_src 0 sin(0 {pilot} {pilot_hz})
 rsource pilot_src rf_in 50
 rload   rf_out 0 50
 
@@ -51,18 +61,16 @@ xdut rf_in rf_out clk_in run code0 code1 code2 code3 code4 det_enable sample_a s
 * (calibrate_cosim.sv). The run stops at 855 ns, between two edges, writes
 * the start codes three above and three below the smallest swing and
 * resumes until both climbs are done. calibrate.py fits the amplitudes
-* from sweep.txt and checks that they pick the same best code.
-* Steps are held to 50 ps because trapezoidal integration moves the C_T and
-* L_T resonance by (wh)^2/12, which at 100 ps shifts the notch by about
-* 0.2 code.
+* from sweep.txt at the frequency in pilot.txt, checks that they pick the
+* same best code, and prints the time-point count from points.txt.
 .control
 set num_threads=1
-* XSPICE cuts trtol to 1 by default; the 50 ps limit holds the step instead.
+* XSPICE cuts trtol to 1 by default; the step limit holds the step instead.
 set xtrtol=7
-save v(rf_in) v(xdut.a) v(xdut.det_a) v(xdut.det_b) v(code0) v(code1) v(code2) v(code3) v(code4) v(sample_a) v(sample_b) v(cmp_clk) v(swap) v(cmp_out) v(busy) v(done) v(finished)
+save v(rf_in) v(xdut.a) v(xdut.det_a) v(xdut.det_b) v(code0) v(code1) v(code2) v(code3) v(code4) v(sample_a) v(sample_b) v(cmp_clk) v(busy) v(finished)
 stop when time = 855n
 stop when v(finished) gt 0.8
-tran 50p 20u 0 50p
+tran 125p 20u 0 125p
 
 * sweep
 set wr_singlescale
@@ -98,6 +106,9 @@ resume
 * climbs
 let node_a_lowest = 1e3*vecmin(v(xdut.a))
 echo "node_a_lowest_mv $&node_a_lowest" > node_a.txt
-wrdata climbs.txt v(xdut.det_a) v(xdut.det_b) v(code0) v(code1) v(code2) v(code3) v(code4) v(sample_a) v(sample_b) v(cmp_clk) v(swap) v(cmp_out) v(busy) v(done)
+rusage tranpoints > points.txt
+let pilot_hz = @vpilot[sin][2]
+print pilot_hz > pilot.txt
+wrdata climbs.txt v(xdut.det_a) v(xdut.det_b) v(code0) v(code1) v(code2) v(code3) v(code4) v(sample_a) v(sample_b) v(cmp_clk) v(busy)
 .endc
 .end

@@ -3,6 +3,7 @@
 # Sweep and climb figures of the calibrate bench
 # ============================================================================
 
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +15,6 @@ from .wrdata import MeasurementError, read_wrdata
 
 # ---------------------------------------------------------------- bench plan
 CODES       = 32
-PILOT_HZ    = 400e6
 SWEEP_NS    = 220.0
 STEP_NS     = 20.0
 WINDOW_NS   = 10.0
@@ -39,14 +39,20 @@ class Climb:
     final: int
     decisions: list
 
+    @property
+    def stop(self):
+        """Code that the climb stops on, before the logic adds trim_offset."""
+        return self.decisions[-1].current if self.decisions else self.start
+
 
 # ---------------------------------------------------------------- sweep
-def sweep_levels(data):
+def sweep_levels(data, pilot_hz):
     """Amplitude at rf_in for each code, in mV.
 
     Each code is read over the last WINDOW_NS of its step by a least-squares
     fit of the pilot, an offset and nothing else, so the samples need not be
-    evenly spaced.
+    evenly spaced. pilot_hz is the source's own frequency, which the deck
+    sets below 400 MHz to undo the integration's frequency warp.
     """
     time, signal = data["time"], data["v(rf_in)"]
     levels = np.empty(CODES)
@@ -55,7 +61,7 @@ def sweep_levels(data):
         inside = (time >= first) & (time <= first + WINDOW_NS * 1e-9)
         if np.count_nonzero(inside) < 20:
             raise MeasurementError(f"code {code}: {np.count_nonzero(inside)} samples in its window")
-        phase = 2 * np.pi * PILOT_HZ * time[inside]
+        phase = 2 * np.pi * pilot_hz * time[inside]
         basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
         (cosine, sine, _), *_ = np.linalg.lstsq(basis, signal[inside], rcond=None)
         levels[code] = 1e3 * np.hypot(cosine, sine)
@@ -160,7 +166,8 @@ def judge(climb, best):
 # ---------------------------------------------------------------- figures
 def figures(folder):
     folder = Path(folder)
-    levels = sweep_levels(read_wrdata(folder / "sweep.txt", ("time", "v(rf_in)")))
+    pilot_hz = read_named(folder / "pilot.txt", "pilot_hz")
+    levels = sweep_levels(read_wrdata(folder / "sweep.txt", ("time", "v(rf_in)")), pilot_hz)
     best = int(np.argmin(levels))
     climbs = read_climbs(read_wrdata(folder / "climbs.txt", COLUMNS))
     if len(climbs) != 2:
@@ -175,13 +182,17 @@ def figures(folder):
     if not (up.decisions and down.decisions):
         raise MeasurementError("a climb made no decision")
 
-    lowest = read_node_a(folder / "node_a.txt")
+    lowest = read_named(folder / "node_a.txt", "node_a_lowest_mv")
+    points = read_named(folder / "points.txt", "Transient timepoints")
+    if points != int(points) or points < 1:
+        raise MeasurementError(f"{folder / 'points.txt'}: {points} is not a count of time points")
     values = {
         "best_code": best,
         "notch_position_codes": notch_position(levels),
         "best_amplitude_mv": float(levels[best]),
         "correct_decisions": min(judge(up, best), judge(down, best)),
         "min_margin_mv": min(decision.margin_mv for climb in climbs for decision in climb.decisions),
+        "final_code_error": max(abs(climb.stop - best) for climb in climbs),
         "node_a_min_mv": lowest,
         "final_code_up": up.final,
         "final_code_down": down.final,
@@ -191,20 +202,26 @@ def figures(folder):
     for name, climb in (("up", up), ("down", down)):
         for number, decision in enumerate(climb.decisions, start=1):
             values[f"margin_{name}_{number}_mv"] = decision.margin_mv
+    values["time_points"] = int(points)
     return values
 
 
-def read_node_a(path):
+def read_named(path, name):
+    """Number on the one line of a file, written as 'NAME VALUE' or 'NAME = VALUE'."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    words = path.read_text().split()
-    if len(words) != 2 or words[0] != "node_a_lowest_mv":
-        raise MeasurementError(f"{path}: expected 'node_a_lowest_mv VALUE'")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 1 or not lines[0].startswith(name + " "):
+        raise MeasurementError(f"{path}: expected one line '{name} VALUE'")
+    text = lines[0][len(name):].strip().removeprefix("=").strip()
     try:
-        return float(words[1])
+        value = float(text)
     except ValueError:
-        raise MeasurementError(f"{path}: {words[1]} is not a number") from None
+        raise MeasurementError(f"{path}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{path}: {text} is not finite")
+    return value
 
 
 def main(argv=None):
