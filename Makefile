@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 .PHONY: all netlist cosim test filter signoff clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # ---------------------------------------------------------------- netlists
 # xschem needs its own folder under HOME, and a memory undo buffer when
@@ -31,6 +31,28 @@ cosim: build/cosim/calibrate.vvp
 build/cosim/calibrate.vvp: benches/calibrate_cosim.sv rtl/ankaline_cal.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------- layout
+# Magic draws the two-port core from its script, and KLayout renders the
+# view in doc/. The GDS is built, never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: layout png
+
+layout: build/layout/twoport.gds
+
+build/layout/twoport.gds: layout/twoport.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/twoport.tcl \
+	    < /dev/null > build/layout/twoport.log 2>&1
+	@test -s $@ || { tail -20 build/layout/twoport.log; echo "Magic wrote no $@"; exit 1; }
+
+png: doc/twoport_layout.png
+
+doc/twoport_layout.png: build/layout/twoport.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd lyp=$(LYP) -rd png=$@ -r layout/plot.py
 
 # ---------------------------------------------------------------- checks
 test: all

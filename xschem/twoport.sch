@@ -32,12 +32,6 @@ C {lab_pin.sym} 320 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
 C {lab_pin.sym} 200 120 0 1 {name=l21 sig_type=std_logic lab=path0}
 C {lab_pin.sym} 200 180 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {capa.sym} 60 -130 0 0 {name=Cw_gate0 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 60 -160 0 1 {name=l23 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 60 -100 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 450 150 0 0 {name=Cw_path0 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 120 0 1 {name=l25 sig_type=std_logic lab=path0}
-C {lab_pin.sym} 450 180 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {phase_driver.sym} 600 -250 0 0 {name=xdrv1}
 C {lab_pin.sym} 580 -250 0 0 {name=l27 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 620 -250 0 1 {name=l28 sig_type=std_logic lab=gate1}
@@ -56,12 +50,6 @@ C {lab_pin.sym} 920 0 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 150 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
 C {lab_pin.sym} 800 120 0 1 {name=l39 sig_type=std_logic lab=path1}
 C {lab_pin.sym} 800 180 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 660 -130 0 0 {name=Cw_gate1 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 660 -160 0 1 {name=l41 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 660 -100 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} 1050 150 0 0 {name=Cw_path1 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1050 120 0 1 {name=l43 sig_type=std_logic lab=path1}
-C {lab_pin.sym} 1050 180 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {phase_driver.sym} 1200 -250 0 0 {name=xdrv2}
 C {lab_pin.sym} 1180 -250 0 0 {name=l45 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 1220 -250 0 1 {name=l46 sig_type=std_logic lab=gate2}
@@ -80,12 +68,6 @@ C {lab_pin.sym} 1520 0 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 150 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 1 {name=l57 sig_type=std_logic lab=path2}
 C {lab_pin.sym} 1400 180 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 -130 0 0 {name=Cw_gate2 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 -160 0 1 {name=l59 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 1260 -100 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {capa.sym} 1650 150 0 0 {name=Cw_path2 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1650 120 0 1 {name=l61 sig_type=std_logic lab=path2}
-C {lab_pin.sym} 1650 180 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {phase_driver.sym} 1800 -250 0 0 {name=xdrv3}
 C {lab_pin.sym} 1780 -250 0 0 {name=l63 sig_type=std_logic lab=ph3}
 C {lab_pin.sym} 1820 -250 0 1 {name=l64 sig_type=std_logic lab=gate3}
@@ -104,12 +86,6 @@ C {lab_pin.sym} 2120 0 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 150 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
 C {lab_pin.sym} 2000 120 0 1 {name=l75 sig_type=std_logic lab=path3}
 C {lab_pin.sym} 2000 180 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {capa.sym} 1860 -130 0 0 {name=Cw_gate3 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1860 -160 0 1 {name=l77 sig_type=std_logic lab=gate3}
-C {lab_pin.sym} 1860 -100 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {capa.sym} 2250 150 0 0 {name=Cw_path3 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2250 120 0 1 {name=l79 sig_type=std_logic lab=path3}
-C {lab_pin.sym} 2250 180 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {Min, Mout: 75u gives about 12 ohm, against 200 ohm at Z0 = 100 ohm} 100 60 0 0 0.25 0.25 {}
 T {C0-C3: 25 x 1.82 pF = 45 pF, 0.8 of the synthesis C2: four-path interaction narrows the band} 200 210 0 0 0.25 0.25 {}
 T {wire load estimates: gate route 40f, plate 20f, nodes 50f} 60 -110 0 0 0.25 0.25 {}
@@ -122,9 +98,3 @@ C {lab_pin.sym} 2700 -30 0 1 {name=l84 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2700 30 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2680 0 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {Ra, Rb: 21k hold a and b at 0 V DC, a hundred times the 200 ohm node level} 2450 60 0 0 0.25 0.25 {}
-C {capa.sym} 2900 0 0 0 {name=Cw_a m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2900 -30 0 1 {name=l87 sig_type=std_logic lab=a}
-C {lab_pin.sym} 2900 30 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {capa.sym} 3000 0 0 0 {name=Cw_b m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 -30 0 1 {name=l89 sig_type=std_logic lab=b}
-C {lab_pin.sym} 3000 30 0 1 {name=l90 sig_type=std_logic lab=vss}
