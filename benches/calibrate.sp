@@ -12,7 +12,7 @@ Ankaline calibration climbs with the logic in d_cosim
 .param pilot     = {2*sqrt(2*50*pow(10, (pilot_dbm - 30)/10))}
 
 * Trapezoidal steps of h make every L and C answer at (2/h)tan(wh/2)
-* instead of w, which at 125 ps would move the notch about 0.3 code low.
+* instead of w, which at 125 ps would move the notch about 0.4 code low.
 * The pilot is pulled down through the inverse map, so that the circuit
 * sees 400 MHz. time_step must equal the step limit of the tran line.
 * The pilot is then no longer locked to the 25 MHz clock, so successive

@@ -300,3 +300,82 @@ cycles. In that one run, made before the last wire load was added to the
 preamplifier, the smallest margin was 9.4 mV, about three times the typical
 comparator offset. It is not a CI row, and finding R6 is thin at that
 corner.
+
+13. Calibrate bench cost
+========================
+
+The calibrate bench held its time step to 50 ps (note 12), a limit that
+bound almost every step. One run at typical took 85,677 transient time
+points for 4.19 µs of simulated time, and CI makes six such runs.
+
+Trapezoidal integration with a step h makes every inductor and capacitor
+respond at (2/h)tan(ωh/2) instead of ω. At 400 MHz the circuit therefore
+sees a frequency 0.13% high at 50 ps and 0.82% high at 125 ps, and the notch
+moves about half a code for each percent (scratch runs). The deck now sets the pilot to
+atan(π·400 MHz·h)/(πh), which is 396.76 MHz at 125 ps, so that the circuit
+answers as at 400 MHz, and the step limit is 125 ps. The sweep and the
+climbs keep their timing. The bench prints the count that ngspice's
+``rusage tranpoints`` reports as time_points.
+
+The table below compares the first cut with the new bench and with a
+scratch copy of the new deck run at 50 ps in plain ngspice (not kept). All
+runs are of the schematic at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - Pilot (MHz)
+     - Time points
+     - Notch (codes)
+     - Smallest margin (mV)
+     - Lowest node a (mV)
+   * - First cut with the count added, ``signoff sim signoff/ankaline.toml calibrate --corner tt`` at commit 0d1a26f
+     - 50 ps
+     - 400.00
+     - 85,677
+     - 11.241
+     - 48.1
+     - -243
+   * - Scratch copy of the new deck
+     - 50 ps
+     - 399.47
+     - 85,643
+     - 11.272
+     - 38.9
+     - -245
+   * - New bench, ``signoff sim signoff/ankaline.toml calibrate --corner tt --samples 0`` at commit 382b612
+     - 125 ps
+     - 396.76
+     - 36,843
+     - 11.306
+     - 37.4
+     - -293
+
+The count fell to 43%. Every run made three correct decisions and both
+climbs stopped on code 11. The first cut's smallest margin of 48 mV came
+from its warp, which put the notch lower between codes 11 and 12. The two
+pre-warped runs differ by at most 4.8 mV in any margin, which is about the
+spread of one code held several times within one run (code 12 at 321.0,
+322.3 and 323.4 mV in the 50 ps copy). Scratch sweeps stopped at 855 ns put
+the notch at 11.289, 11.272, 11.317, 11.306 and 11.294 codes at 25, 50, 100,
+125 and 150 ps, a scatter of the pilot's phase at each code step with no
+trend in the step.
+
+Because the pilot is no longer locked to the 25 MHz clock, the code steps
+meet it at other phases. The 50 ps copy driven at 396.76 MHz gave -293.3 mV
+at node a, so the lower figure of the new bench comes from that phase and
+not from the step. The lowest node a voltage is a sampled worst case that
+moves by about 50 mV with the pilot's phase.
+
+The new bench took 3 min 10 s of wall time and 2 min 28 s of processor time
+at typical, with the eight-core machine loaded to about 8. The first cut's
+deck, rerun in a scratch copy beside one other run at the same load, took
+4 min 44 s and 3 min 55 s, so the time per point rose at the longer step.
+No run was made on an idle machine. With two mismatch samples
+(``signoff sim -j 2 signoff/ankaline.toml calibrate --corner tt --samples 2``,
+since ``--samples 1`` is refused) the new bench gave three correct
+decisions, final_code_error 0, smallest margins of 37.4 and 38.2 mV and
+36,846 and 36,836 time points. The first-cut run of the table, which also
+ran the five samples, gave 50.6 and 46.9 mV in the same two samples.
