@@ -60,7 +60,6 @@ module calibrate_cosim (
         .rst_n       (rst_n),
         .start       (start),
         .start_code  (start_code),
-        .trim_offset (4'd0),
         .cmp_out     (cmp_out),
         .code        (cal_code),
         .run         (cal_run),

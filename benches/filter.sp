@@ -11,7 +11,7 @@ Ankaline filter multitone at the trimmed code
 * trim_offset is the product constant TRIM_OFFSET of rtl/ankaline_cal.sv.
 * A code of -1 takes the notch plus trim_offset; 0 to 31 forces a code.
 .param amp         = 20m
-.param trim_offset = 4
+.param trim_offset = 0
 .param code        = -1
 .csparam trim_offset = {trim_offset}
 .csparam forced_code = {code}

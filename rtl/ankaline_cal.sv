@@ -8,7 +8,6 @@ module ankaline_cal (
     input  logic       rst_n,
     input  logic       start,
     input  logic [4:0] start_code,
-    input  logic [3:0] trim_offset,
     input  logic       cmp_out,
     output logic [4:0] code,
     output logic       run,
@@ -70,10 +69,15 @@ module ankaline_cal (
     assign behind_valid = step_up ? (current != 5'd0) : (current != 5'd31);
 
     // ------------------------------------------------------------ trim
+    // The lowest-loss code less the notch code, chosen at typical and used
+    // unchanged at every corner, since the chip cannot know its corner.
+    // benches/filter.sp applies the same constant (trim_offset).
+    localparam logic signed [3:0] TRIM_OFFSET = 4'sd0;
+
     logic signed [6:0] trimmed;
     logic        [4:0] final_code;
 
-    assign trimmed = $signed({2'b00, current}) + $signed({{3{trim_offset[3]}}, trim_offset});
+    assign trimmed = $signed({2'b00, current}) + 7'(TRIM_OFFSET);
 
     // Negative sums clamp to 0, sums of 32 and above to 31.
     assign final_code = trimmed[6] ? 5'd0 : trimmed[5] ? 5'd31 : trimmed[4:0];
