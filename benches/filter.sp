@@ -7,10 +7,13 @@ Ankaline filter multitone at the trimmed code
 .include ../spice/ankaline.spice
 
 * ---------------------------------------------------------------- settings
-* 20 mV peak open circuit is -30 dBm available from 50 ohm, for each tone.
+* 20 mV peak open circuit is -30 dBm available from 50 ohm, for each comb
+* tone. The 350 and 449 MHz tones are at -20 dBm, so that what passes the
+* filter stands well above the transient's numerical error (note 16).
 * trim_offset is the product constant TRIM_OFFSET of rtl/ankaline_cal.sv.
 * A code of -1 takes the notch plus trim_offset; 0 to 31 forces a code.
 .param amp         = 20m
+.param amp_stop    = 63.2m
 .param trim_offset = 0
 .param code        = -1
 .csparam trim_offset = {trim_offset}
@@ -53,8 +56,8 @@ vtone13 tone12 tone13 dc 0 sin(0 {amp} 409e6 0 0 {180*13*12/18})
 vtone14 tone13 tone14 dc 0 sin(0 {amp} 411e6 0 0 {180*14*13/18})
 vtone15 tone14 tone15 dc 0 sin(0 {amp} 413e6 0 0 {180*15*14/18})
 vtone16 tone15 tone16 dc 0 sin(0 {amp} 415e6 0 0 {180*16*15/18})
-vtone17 tone16 tone17 dc 0 sin(0 {amp} 350e6 0 0 {180*17*16/18})
-vtone18 tone17 0      dc 0 sin(0 {amp} 449e6 0 0 {180*18*17/18})
+vtone17 tone16 tone17 dc 0 sin(0 {amp_stop} 350e6 0 0 {180*17*16/18})
+vtone18 tone17 0      dc 0 sin(0 {amp_stop} 449e6 0 0 {180*18*17/18})
 rsource src rf_in 50
 rload rf_out 0 50
 

@@ -158,44 +158,3 @@ C {devices/lab_pin.sym} 20 1160 0 1 {name=l34 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 1220 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1190 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {55 ps fall into the switch gates} 70 1180 0 0 0.16 0.16 {}
-T {Wire loads} 620 -80 0 0 0.28 0.28 {}
-C {devices/capa.sym} 660 0 0 0 {name=C1
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 660 -30 0 0 {name=l37 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 660 30 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {1 fF wire load estimate} 680 -10 0 0 0.16 0.16 {}
-C {devices/capa.sym} 660 110 0 0 {name=C2
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 660 80 0 0 {name=l39 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 660 140 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {1 fF wire load estimate} 680 100 0 0 0.16 0.16 {}
-C {devices/capa.sym} 660 220 0 0 {name=C3
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 660 190 0 0 {name=l41 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 660 250 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {2 fF wire load estimate} 680 210 0 0 0.16 0.16 {}
-C {devices/capa.sym} 660 330 0 0 {name=C4
-m=1
-value=4f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 660 300 0 0 {name=l43 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 660 360 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {4 fF wire load estimate} 680 320 0 0 0.16 0.16 {}
-C {devices/capa.sym} 660 440 0 0 {name=C5
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 660 410 0 0 {name=l45 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 660 470 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {3 fF wire load estimate} 680 430 0 0 0.16 0.16 {}

@@ -88,7 +88,6 @@ C {lab_pin.sym} 2000 120 0 1 {name=l75 sig_type=std_logic lab=path3}
 C {lab_pin.sym} 2000 180 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {Min, Mout: 75u gives about 12 ohm, against 200 ohm at Z0 = 100 ohm} 100 60 0 0 0.25 0.25 {}
 T {C0-C3: 25 x 1.82 pF = 45 pF, 0.8 of the synthesis C2: four-path interaction narrows the band} 200 210 0 0 0.25 0.25 {}
-T {wire load estimates: gate route 40f, plate 20f, nodes 50f} 60 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2500 0 0 0 {name=Ra L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -30 0 1 {name=l81 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2500 30 0 1 {name=l82 sig_type=std_logic lab=vss}
