@@ -9,7 +9,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist cosim test filter signoff clean
+.PHONY: all netlist cosim test filter filter-mismatch signoff clean
 
 all: netlist cosim layout
 
@@ -61,6 +61,10 @@ test: all
 # Pending rows do not fail the target; run.sh says which they are.
 filter: all
 	bash tools/run.sh bench filter
+
+# Three fixed-seed mismatch samples of the filter at typical, outside CI
+filter-mismatch: all
+	signoff sim -j 3 signoff/ankaline.toml filter --corner tt --samples 3
 
 signoff: all
 	signoff run signoff/ankaline.toml
@@ -115,3 +119,49 @@ block-ladder:
 	cd $(BLOCKS) && ngspice -b ladder_ideal.sp > ladder_ideal.log 2>&1 && ngspice -b ladder_delayed.sp > ladder_delayed.log 2>&1
 	PYTHONPATH=python $(PYTHON) -m ankaline_meas.npath $(BLOCKS)/ladder_ideal.txt $(BLOCKS)/ladder_ideal.sp
 	PYTHONPATH=python $(PYTHON) -m ankaline_meas.npath $(BLOCKS)/ladder_delayed.txt $(BLOCKS)/ladder_delayed.sp
+
+# ---------------------------------------------------------------- crossings
+# Each bench of crossings/crossings.toml once at each of its corners, run
+# outside CI. Two signoff runs of one bench share and empty one output
+# folder, so the corners of a bench run in turn. The calibrate bench runs in
+# a lane of its own beside the others, which keeps two simulations going.
+CROSSINGS        := crossings/crossings.toml
+CROSSING_LOGS    := build/crossings
+CROSSING_CORNERS := ff_hot_low ss_low_passives ff_high_passives
+CROSSING_LANE_1  := calibrate
+CROSSING_LANE_2  := phases startup tsection_ac preamp_gain strongarm_offset
+
+.PHONY: crossings
+
+crossings: netlist cosim
+	@listed() { awk -v section="$$1" '$$0 == section { inside = 1; next } \
+	    inside && /^name/ { gsub(/"/, "", $$3); print $$3; inside = 0 }' $(CROSSINGS) | sort | xargs; }; \
+	benches=$$(echo $(CROSSING_LANE_1) $(CROSSING_LANE_2) | xargs -n 1 | sort | xargs); \
+	corners=$$(echo $(CROSSING_CORNERS) | xargs -n 1 | sort | xargs); \
+	[ "$$(listed '[[bench]]')" = "$$benches" ] \
+	    || { echo "crossings: $(CROSSINGS) lists benches $$(listed '[[bench]]'), the lanes $$benches"; exit 1; }; \
+	[ "$$(listed '[[corner]]')" = "$$corners" ] \
+	    || { echo "crossings: $(CROSSINGS) lists corners $$(listed '[[corner]]'), the Makefile $$corners"; exit 1; }
+	@mkdir -p $(CROSSING_LOGS)
+	@rm -f $(CROSSING_LOGS)/*.log $(CROSSING_LOGS)/*.failed
+	@lane() { \
+	    for bench in "$$@"; do \
+	        for corner in $(CROSSING_CORNERS); do \
+	            log=$(CROSSING_LOGS)/$$bench.$$corner.log; \
+	            if signoff sim $(CROSSINGS) $$bench --corner $$corner > $$log 2>&1 \
+	               && grep -Eq "^$$bench $$corner: [a-z_0-9]+=" $$log; then \
+	                grep -E "^$$bench $$corner: " $$log; \
+	            else \
+	                cat $$log; \
+	                echo "$$bench $$corner: run failed, see $$log"; \
+	                touch $(CROSSING_LOGS)/$$bench.$$corner.failed; \
+	            fi; \
+	        done; \
+	    done; \
+	}; \
+	lane $(CROSSING_LANE_1) & \
+	lane $(CROSSING_LANE_2); \
+	wait
+	@failed=$$(ls $(CROSSING_LOGS)/*.failed 2>/dev/null | wc -l); \
+	if [ $$failed -ne 0 ]; then echo "crossings: $$failed runs failed"; exit 1; fi; \
+	echo "crossings: all $(words $(CROSSING_CORNERS)) corners of $(words $(CROSSING_LANE_1) $(CROSSING_LANE_2)) benches ran"

@@ -379,3 +379,33 @@ since ``--samples 1`` is refused) the new bench gave three correct
 decisions, final_code_error 0, smallest margins of 37.4 and 38.2 mV and
 36,846 and 36,836 time points. The first-cut run of the table, which also
 ran the five samples, gave 50.6 and 46.9 mV in the same two samples.
+
+14. Filter bench tone plan and cost
+===================================
+
+The first cut's comb sat at 400 ± (k + 0.5) MHz, so each tone lay on the
+four-path image (800 MHz - f) of another, and 350 and 450 MHz were each
+other's images. The comb now sits on a 1 MHz grid with even offsets below
+400 MHz and odd offsets above (384 to 398 and 401 to 415 MHz), and the upper
+stop-band tone is 449 MHz, one megahertz nearer the band than the
+specification's 450 MHz, so the rejection read there is slightly low. No
+tone lies on another's image or on a multiple of 400 MHz, and filter.py
+prints the worst comb image at the output as image_dbc. The window is 1 µs.
+filter.py integrates each tone exactly through the simulator's own points,
+taken as straight lines, so no resampling grid aliases the switching
+products onto the bins. Because the comb has 2 MHz steps on either side of
+the centre, the -3 dB points are taken on a parabola in dB through three
+tones, which reads the known sixth-order Butterworth of the tests within
+0.2 MHz of its true bandwidth.
+
+The run is 1.5 µs long: 0.5 µs of settling, then the 1 µs window. A second
+window 0.25 µs earlier gives the drift of each figure. At typical the count
+of transient time points fell from about 161,000 (the first cut's deck,
+32,158 points in its first 0.5 µs, scaled to its 2.5 µs) to 92,790, which
+is 58% rather than half. The two-port delay chain (note 15) adds edges
+that the step must follow. A 20 ps step limit instead of 40 ps gave
+100,030 points and moved the loss by 0.04 dB, the bandwidth by 0.03 MHz
+and the rejection by 0.1 dB (scratch runs of the filter bench at code 15,
+schematic). Loosening reltol from 1e-3 to 2e-3 cut the count by a quarter
+but moved the loss by 0.13 dB and the rejection drift to 0.65 dB, so it was
+not kept.
