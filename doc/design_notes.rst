@@ -409,3 +409,129 @@ and the rejection by 0.1 dB (scratch runs of the filter bench at code 15,
 schematic). Loosening reltol from 1e-3 to 2e-3 cut the count by a quarter
 but moved the loss by 0.13 dB and the rejection drift to 0.65 dB, so it was
 not kept.
+
+15. Corner crossings
+====================
+
+Each block's shortest bench was run once at three crossings of the
+specification's ranges: ff_hot_low (ff, 1.62 V, 85 C), ss_low_passives (ss,
+1.62 V, 85 C, resistors and capacitors low) and ff_high_passives (ff,
+1.98 V, -20 C, resistors and capacitors high). Slow and cold is the CI
+corner ss_cold and is not repeated. The runs are ``make
+crossings``, which calls ``signoff sim crossings/crossings.toml BENCH
+--corner CORNER`` for every bench and crossing, on the schematics with
+estimated wire loads. The phases, startup and calibrate benches are the CI
+decks. The T-section, preamplifier and StrongARM benches run from copies of
+the block decks in the crossings folder, without their own models,
+temperature, supply and mismatch switch, because signoff supplies these at
+each corner and refuses a deck that sets its own temperature. The T-section
+copy drives its code bits from the supply rather than from a fixed 1.8 V.
+In a scratch configuration with a tt corner (not kept), the preamplifier
+and StrongARM copies gave the block figures exactly, and the T-section copy
+gave 0.6786 dB against 0.6792 dB, with the wire loads that signoff adds to
+cap_bank as the only difference found in the netlists.
+
+The table below gives the main figures of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+   * - phases
+     - Overlap (ps)
+     - 0
+     - 0
+     - 0
+   * -
+     - Gap (ps)
+     - 84.4
+     - 135.4
+     - 52.4
+   * -
+     - Phase widths (ns)
+     - 0.504 to 0.509
+     - 0.440 to 0.465
+     - 0.539 to 0.551
+   * -
+     - Two-port delay, rising (ps)
+     - 282
+     - 401
+     - 212
+   * -
+     - Power (mW)
+     - 7.73
+     - 7.47
+     - 11.42
+   * - startup
+     - Supply at 90% to four running phases (ns)
+     - 7.86
+     - 8.12
+     - 7.02
+   * - calibrate
+     - Correct decisions
+     - 3
+     - 3
+     - 2
+   * -
+     - Smallest margin (mV)
+     - 21.8
+     - 25.7
+     - 14.1
+   * -
+     - Notch position (codes) and best code
+     - 11.88, 12
+     - 14.11, 14
+     - 9.51, 10
+   * -
+     - Final code error
+     - 0
+     - 0
+     - 1
+   * -
+     - Lowest node a (mV)
+     - -286
+     - -261
+     - -285
+   * - tsection_ac
+     - Best code
+     - 13
+     - 15
+     - 11
+   * -
+     - Loss at the best code (dB)
+     - 0.733
+     - 0.787
+     - 0.558
+   * - preamp_gain
+     - Gain from the source (from the input node)
+     - 15.8 (16.1)
+     - 15.1 (15.4)
+     - 20.7 (21.1)
+   * - strongarm_offset
+     - Offset and hysteresis (mV)
+     - 0, 0.25
+     - 0, 0.25
+     - 0, 0.25
+
+Every run completed. The calibrate bench misses what its rows require at
+the CI corners at ff_high_passives. It makes 2 correct decisions against 3,
+and both climbs stop on code 9 while the sweep's best code is 10, so the
+final code error is 1 against 0. The sweep's amplitudes at codes 9 and 10
+are 14.29 and 14.16 mV (read from that run's sweep with
+``ankaline_meas.calibrate.sweep_levels``), and the notch lies at 9.51 codes,
+almost midway between them. The miss stands in ``signoff/pending``. Every
+other run meets the same rows as at the CI corners: no phase overlap,
+start-up within 20 ns, three correct decisions and no final code error.
+
+The StrongARM runs carry no mismatch, because signoff switches the kit's
+mismatch off outside its sample runs. The bench's ramp moves 0.5 mV a
+clock, so the systematic offset reads 0 at every crossing. The result shows
+only that the comparator decides once on each ramp at each crossing. The
+T-section loss with ideal capacitors stays at 0.108 dB, because the coil
+model has no corner. The whole target took 6 min 49 s of wall time with
+the eight-core machine loaded to about 6, most of it the three calibrate
+runs in their own lane.
