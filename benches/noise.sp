@@ -22,7 +22,7 @@ Ankaline noise figure estimate from linear section equivalents
 .param nf2      = 8
 .param lsw      = 0.15
 .param width    = 0.505e-9
-.param delay    = 282e-12
+.param delay    = 253e-12
 .param ron1     = 5
 .param ron2     = 10
 

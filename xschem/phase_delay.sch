@@ -13,11 +13,11 @@ C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -400 40 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vss}
-T {Six inverters, about an eighth of the 400 MHz period at tt} -60 -120 0 0 0.28 0.28 {}
+T {Six inverters, 250 ps at tt, so that the slow corners stay near an eighth of the period} -60 -120 0 0 0.28 0.28 {}
 N -160 50 -20 50 {lab=in}
 C {devices/lab_pin.sym} -160 50 0 0 {name=l1 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=1
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -30,7 +30,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {matched pull-up and pull-down, so rise and fall delays agree} -40 160 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=M3
-W=1
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -66,7 +66,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=M4
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 260 0 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 130 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 100 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=M5
-W=1
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -101,7 +101,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 100 0 0 {name=M6
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 500 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 130 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 100 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M7
-W=1
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -136,7 +136,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=M8
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
