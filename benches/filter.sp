@@ -9,7 +9,7 @@ Ankaline filter multitone at the trimmed code
 * ---------------------------------------------------------------- settings
 * 20 mV peak open circuit is -30 dBm available from 50 ohm, for each comb
 * tone. The 350 and 449 MHz tones are at -20 dBm, so that what passes the
-* filter stands well above the transient's numerical error (note 16).
+* filter stands well above the transient's numerical error (design note 17).
 * trim_offset is the product constant TRIM_OFFSET of rtl/ankaline_cal.sv.
 * A code of -1 takes the notch plus trim_offset; 0 to 31 forces a code.
 .param amp         = 20m
@@ -126,10 +126,10 @@ end
 alter vrun dc = $&supply
 
 * ---------------------------------------------------------------- tones
-* 0.5 us of settling, then two 1 us windows, the second 0.25 us later;
+* 0.25 us of settling, then two 1 us windows, the second 0.125 us later;
 * filter.py reads both from the simulator's own points.
 save v(src) v(rf_in) v(rf_out) v(vdd) vvdd#branch
-tran 20p 1.5u 0 40p
+tran 20p 1.25u 0 40p
 let supply_power = -v(vdd)*vvdd#branch
 set wr_singlescale
 set wr_vecnames

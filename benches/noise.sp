@@ -21,7 +21,7 @@ Ankaline noise figure estimate from linear section equivalents
 .param w2       = 75
 .param nf2      = 8
 .param lsw      = 0.15
-.param width    = 0.505e-9
+.param width    = 0.53e-9
 .param delay    = 253e-12
 .param ron1     = 5
 .param ron2     = 10

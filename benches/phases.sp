@@ -107,7 +107,9 @@ let threshold = 0.4
 let window = 10n
 let points = length(time)
 let stop = time[points - 1] - 0.5n
-let counted = (time[1,points-1] gt window) * (time[1,points-1] lt stop)
+* A step counts only when both its samples lie inside, so that a crossing
+* just before the start is not counted where the measures cannot find it.
+let counted = (time[0,points-2] ge window) * (time[1,points-1] le stop)
 let supply = v(vdd)[0]
 let half = supply / 2
 let missing = 0

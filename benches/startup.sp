@@ -125,7 +125,9 @@ if ready < 0
   echo "startup: the supply never reaches 90%"
   let missing = missing + 1
 end
-let counted = (time[1,points-1] gt ready) * (time[1,points-1] lt stop)
+* A step counts only when both its samples lie inside, so that a crossing
+* just before the start is not counted where the measures cannot find it.
+let counted = (time[0,points-2] ge ready) * (time[1,points-1] le stop)
 
 * ---------------------------------------------------------------- periods and widths
 foreach k 0 1 2 3

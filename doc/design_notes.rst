@@ -122,7 +122,12 @@ measure, so edges are now counted up to 0.5 ns before the end and every
 measure is bounded. Trigger and target measures that began mid-edge gave
 negative times, so each edge is now found from its half-supply crossing.
 Intermediate measures printed name = value lines that signoff collects as
-figures, so they are now written to /dev/null.
+figures, so they are now written to /dev/null. Later, with the decoder of
+note 20 at 6.5 um, a rising edge at ss_hot crossed the threshold between
+the last point before the 10 ns window and the first inside it: the count
+took it and the measures, which start at 10 ns, did not, so the bench
+failed. A step is now counted only when both its points lie in the window,
+in the phases and startup benches.
 
 8. Four-path interaction narrows the band
 =========================================
@@ -398,12 +403,17 @@ the centre, the -3 dB points are taken on a parabola in dB through three
 tones, which reads the known sixth-order Butterworth of the tests within
 0.2 MHz of its true bandwidth.
 
-The run is 1.5 µs long: 0.5 µs of settling, then the 1 µs window. A second
-window 0.25 µs earlier gives the drift of each figure. At typical the count
-of transient time points fell from about 161,000 (the first cut's deck,
-32,158 points in its first 0.5 µs, scaled to its 2.5 µs) to 92,790, which
-is 58% rather than half. The two-port delay chain (note 15) adds edges
-that the step must follow. A 20 ps step limit instead of 40 ps gave
+The run was first 1.5 µs long: 0.5 µs of settling, then the 1 µs window,
+with a second window 0.25 µs earlier for the drift of each figure. At
+typical the count of transient time points fell from about 161,000 (the
+first cut's deck, 32,158 points in its first 0.5 µs, scaled to its 2.5 µs)
+to 92,790, which is 58% rather than half. The two-port delay chain (note
+16) adds edges that the step must follow. Since every figure moved by
+less than 0.05 dB and 0.03 MHz between the two windows, the run is now
+1.25 µs: 0.25 µs of settling, the window from 0.25 µs, and the drift
+window from 0.125 µs. That gave 70,581 points at typical on the extracted
+core (note 19), 44% of the first cut's, with every drift within 0.05 dB
+and 0.03 MHz. A 20 ps step limit instead of 40 ps gave
 100,030 points and moved the loss by 0.04 dB, the bandwidth by 0.03 MHz
 and the rejection by 0.1 dB (scratch runs of the filter bench at code 15,
 schematic). Loosening reltol from 1e-3 to 2e-3 cut the count by a quarter
@@ -535,3 +545,435 @@ T-section loss with ideal capacitors stays at 0.108 dB, because the coil
 model has no corner. The whole target took 6 min 49 s of wall time with
 the eight-core machine loaded to about 6, most of it the three calibrate
 runs in their own lane.
+
+16. Two-port delay and phase width
+==================================
+
+With every section switching on the same instants the four-path sections
+trade harmonic currents through the CLC T-sections, and the first cut lost
+8.39 dB with 30.8 dB of rejection at typical. The two-port section now
+switches later than the shunt sections: each of its phases passes a
+six-inverter chain (phase_delay, one per phase, in the top cell). The chain
+first gave 282 ps at typical, 403 to 416 ps at the slow corners and 214 ps
+at ff_cold (phases bench). The switched-ladder model of npath.py, with the
+slow corners' phase width and switch resistance, showed the bandwidth and
+rejection falling off steeply beyond about 0.4 ns of delay (10.0 MHz and
+33.1 dB at 0.40 ns, 8.75 MHz and 31.4 dB at 0.45 ns, against 10.25 MHz and
+33.7 dB at 0.30 ns), while the fast corner hardly moved between 0.15 and
+0.30 ns. The chain's inverters were therefore widened, which gives 253 ps
+at typical, 355 to 362 ps at the slow corners and 190 ps at ff_cold.
+
+The phase width was the other lever. It is set by the decoder's race and
+the drivers' weak pull-up (note 5), so it scales with the corner: 0.44 ns
+at the slow corners, 0.505 ns at typical and 0.54 ns at ff_cold. The slow
+corners would gain rejection and bandwidth from wider phases, and ff_cold
+would lose less with narrower ones. Three attempts were made, each with
+scratch netlists in ``signoff sim`` of the phases and filter benches on the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Widths tt / ss_cold / ff_cold (ns)
+     - Filter result
+   * - A. Two-port delay only, first-cut driver
+     - 0.505 / 0.44 / 0.54
+     - tt code 15: 8.58 dB, 10.8 MHz, 37.1 dB. ss_cold code 13: 7.28 dB,
+       8.14 MHz, 32.8 dB. ff_cold code 19: 9.47 dB, 13.1 MHz, 35.4 dB
+   * - B. Driver pull-up narrowed from 4.5 to 3.2 um
+     - 0.47 / 0.39 / 0.51
+     - tt code 16: 8.71 dB, 10.8 MHz, 37.1 dB. ss_cold code 13: 7.18 dB,
+       8.14 MHz, 32.7 dB. ff_cold code 19: 9.32 dB, 13.0 MHz, 36.2 dB
+   * - C. An RC delay (res_high_po and a MIM unit) ahead of the decoder's
+       previous-phase input
+     - 0.37 / 0.25 / 0.44 with the smallest RC
+     - Not run: the gap grew with the corner as a gate race does, since the
+       kit's res and cap corners move with the transistor corners (high
+       poly is 325 ohm/sq, 277 to 370 between the low and high corners)
+
+The narrower driver gained about 0.1 dB and was not kept. No delay on this
+die is free of the corner: the only reference that is, the 800 MHz clock,
+fixes the window at 625 ps, and a width set within it needs a delay. The
+width therefore stayed the first cut's here, with the code (note 18)
+carrying the balance between the corners, until note 20 shortened the
+decoder's gap at every corner.
+
+17. Stop-band tones and settling
+================================
+
+The first cut's 350 MHz tone moved 0.46 dB between the first and second
+microsecond of its window. With the new tone plan at -30 dBm a tone, the
+drift of the rejection between the two windows of the filter bench was
+-0.97 to +0.48 dB at ff_cold and -0.65 dB at typical with reltol loosened,
+but below 0.01 dB for the in-band loss, and it changed sign from run to
+run. The stop-band tones leave the filter 45 to 50 dB down, near 0.1 mV,
+where the transient's own error (reltol 1e-3 of a multitone several
+hundred millivolts high) is of the same order. The 350 and 449 MHz tones
+now are -20 dBm, 10 dB above the comb, and the rejection drift fell to
+0.09 dB or less in the runs of notes 19 and 20. The in-band figures moved
+by 0.02 dB and 0.1 MHz or less between the windows in those runs, so the
+21 kohm bias of nodes a and b was left as it is.
+
+18. Code at each corner and the trim offset
+===========================================
+
+The filter bench takes its code as the chip does: the notch with every
+switch open, plus the product's trim offset (TRIM_OFFSET in
+rtl/ankaline_cal.sv, trim_offset in benches/filter.sp, and a test that
+holds them equal). The bench finds the notch by a small-signal .ac sweep of
+all 32 codes at 400 MHz before its transient, which takes a few seconds.
+The chip's own sweep is a transient with a -15 dBm pilot. On the same
+schematic the calibrate bench put the notch at 11.31 codes and the .ac
+sweep at 11.50, so the two agree on the code only while the notch is more
+than about 0.2 code from the middle between two codes.
+
+The table below gives the filter at forced codes on the schematic (scratch
+copies of the filter bench at commit 11f5636 less the stop-band change,
+before the two-port core was extracted; the notch was at 11.50 at typical,
+8.98 at ss_cold, 8.88 at ss_hot and 14.97 at ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Loss (dB)
+     - Bandwidth (MHz)
+     - Rejection (dB)
+     - S11 (dB)
+   * - tt, 9
+     - 7.10
+     - 11.56
+     - 29.5
+     - -12.4
+   * - tt, 11
+     - 7.47
+     - 10.97
+     - 33.7
+     - -13.6
+   * - tt, 13
+     - 7.98
+     - 10.74
+     - 35.8
+     - -12.1
+   * - tt, 17
+     - 8.93
+     - 10.97
+     - 36.1
+     - -9.9
+   * - tt, 19
+     - 9.36
+     - 11.25
+     - 35.7
+     - -9.3
+   * - ss_cold, 9
+     - 6.51
+     - 8.21
+     - 31.5
+     - -15.8
+   * - ss_cold, 11
+     - 6.80
+     - 8.07
+     - 32.6
+     - -11.2
+   * - ss_hot, 8
+     - 6.99
+     - 8.48
+     - 30.5
+     - -16.3
+   * - ss_hot, 9
+     - 7.09
+     - 8.29
+     - 31.8
+     - -14.9
+   * - ff_cold, 15
+     - 8.36
+     - 12.93
+     - 35.1
+     - -13.4
+   * - ff_cold, 17
+     - 8.89
+     - 12.82
+     - 37.7
+     - -12.6
+
+The loss keeps falling towards low codes, about 0.23 dB a code at
+typical, while the rejection peaks near code 15 and falls below 30 dB at
+code 9. Moving the bank's fixed part would only renumber this curve, so no
+interior lowest-loss code exists to take. The offset is one constant for
+every corner, so it is chosen from the typical runs with the slow corners'
+slope in view. With the extracted core and the decoder of note 20 the notch
+lies at 11.07 codes at typical, where code 11 gives 8.01 dB and 34.3 dB,
+and at 8.41 and 8.58 codes at ss_hot and ss_cold. An offset of -1 would
+take about 0.23 dB off the loss at typical and at ff_cold, the corner with
+the least loss margin, but move ss_hot from code 8 to code 7, which by the
+table's slope of about 1.3 dB a code puts its rejection (30.9 dB at code 8)
+below 30 dB. An offset of +1 would cost 0.23 dB of loss everywhere and take
+ff_cold (8.68 dB) within 0.1 dB of its row. TRIM_OFFSET is therefore 0.
+
+19. Drawn two-port core
+=======================
+
+``layout/twoport.tcl`` draws twoport with its four phase drivers in Magic:
+25 equal 30 x 30 um cap_mim_m3_1 units for each path's C2, the four
+arrays in a common-centroid pattern inside a ring of dummy units, each
+path's two 75 um switches beside its array, the drivers at the centre with
+gate routes of equal length, and nodes a and b as short, wide metal. The
+cell is 202,666 um² (``signoff run signoff/twoport.toml``, which also
+runs DRC in KLayout and Magic, LVS and the extraction, and passes). The
+extraction is of capacitance only. Summed from the extracted netlist of
+the filter run at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted capacitance
+   * - a, b
+     - 95 fF each: 18.7 fF to vss, 17.1 to 17.7 fF to each of the four
+       path nodes, 1.7 fF to each switch gate
+   * - Each path node
+     - 2.02 to 2.04 pF: 1.21 to 1.25 pF to vss, 0.17 to 0.30 pF to each
+       other path
+
+The twoport bench (the core alone between 200 ohm terminations with ideal
+25% phases) loses 3.13, 3.38, 3.57 and 2.83 dB at tt, ss_cold, ss_hot and
+ff_cold on the extracted core, against 3.16, 3.35, 3.45 and 2.85 dB on
+the schematic (``signoff sim signoff/twoport.toml twoport`` with and
+without ``--schematic``). On its own the drawn core therefore costs at
+most 0.12 dB. The capacitance at nodes a and b is a tenth of the 1 pF that
+note 8 priced at about 1.1 dB.
+
+In the whole filter the drawn core cost more at the slow corners. With the
+first 282 ps delay chain, code 11 at typical went from 7.47 dB, 10.97 MHz
+and 33.7 dB on the schematic to 7.59 dB, 10.73 MHz and 33.9 dB on the
+extracted core, and code 8 at ss_hot from 6.99 dB, 8.48 MHz and 30.5 dB to
+7.16 dB, 7.95 MHz and 28.4 dB (filter runs at commit 11f5636; the
+schematic runs had the -30 dBm stop-band tones of note 17, so their
+rejection is good to about 0.5 dB). The path-to-path coupling, up to
+0.7% of C2, mixes neighbouring paths and softens the selectivity, and the
+1.2 pF to vss on each path adds 2.7% to C2. With the 253 ps chain the
+extracted filter gave the table below (``signoff sim -j 4
+signoff/ankaline.toml filter --corner tt,ss_cold,ss_hot,ff_cold`` on
+commit 64e17ab with the 1.25 µs run of note 14).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Loss (dB)
+     - Bandwidth (MHz)
+     - Rejection (dB)
+     - S11 (dB)
+     - Power (mW)
+   * - tt, 11
+     - 7.58
+     - 10.71
+     - 33.6
+     - -13.2
+     - 9.72
+   * - ss_cold, 9
+     - 6.61
+     - 7.93
+     - 30.4
+     - -14.6
+     - 7.53
+   * - ss_hot, 8
+     - 7.00
+     - 8.05
+     - 29.6
+     - -17.6
+     - 7.80
+   * - ff_cold, 14
+     - 8.39
+     - 13.02
+     - 34.8
+     - -13.4
+     - 11.97
+
+The bandwidth at ss_cold and the rejection at ss_hot missed their rows;
+note 20 takes them up.
+
+20. Phase width at the slow corners
+===================================
+
+The phases end with a gap that one NAND of the decoder races (note 5), so
+the gap grows with the gate delay and the slow corners get the narrowest
+phases. Narrow phases cost rejection and bandwidth (note 16 and "Ladder
+timing study: the ideal-element limit of the four-path ladder",
+Results), which is where the extracted filter missed at ss_cold and
+ss_hot (note 19). A stronger pull-down in the decoder's four-transistor
+stack shortens the gap at every corner, by the most where it is longest.
+This is the fourth attempt at the slow corners after A to C of note 16.
+The phases bench (``signoff sim signoff/ankaline.toml phases``, schematic)
+gave these gaps at the 0.4 V switch threshold and widths at half supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack NMOS
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 4.5 um (before)
+     - 85 ps, 0.505 to 0.510 ns
+     - 149 ps, 0.436 to 0.448 ns
+     - 136 ps, 0.440 to 0.465 ns
+     - 52 ps, 0.539 to 0.551 ns
+   * - 6 um (kept)
+     - 62 ps, 0.527 to 0.532 ns
+     - 118 ps, 0.468 to 0.478 ns
+     - 103 ps, 0.473 to 0.497 ns
+     - 36 ps, 0.555 to 0.566 ns
+   * - 6.5 um
+     - 57 ps, 0.532 to 0.538 ns
+     - 110 ps, 0.476 to 0.485 ns
+     - 94 ps, 0.481 to 0.506 ns
+     - 33 ps, 0.558 to 0.569 ns
+   * - 8 um
+     - not run
+     - 91 ps, 0.493 to 0.502 ns
+     - not run
+     - 25 ps, 0.566 to 0.578 ns
+
+The two-port phases follow: 0.525 ns wide at typical with 6 um against
+0.503 ns before, with the delay unchanged at 253 ps. The filter on the
+extracted core at the notch code (``signoff sim -j 4 signoff/ankaline.toml
+filter --corner tt,ss_cold,ss_hot,ff_cold``; the 6.5 and 8 um runs in
+scratch copies of the project that differ from the kept design only in
+that width) gave loss, bandwidth and rejection:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack NMOS
+     - tt, code 11
+     - ss_cold, code 9
+     - ss_hot, code 8
+     - ff_cold, code 14
+   * - 4.5 um (note 19)
+     - 7.58 dB, 10.71 MHz, 33.6 dB
+     - 6.61 dB, 7.93 MHz, 30.4 dB
+     - 7.00 dB, 8.05 MHz, 29.6 dB
+     - 8.39 dB, 13.02 MHz, 34.8 dB
+   * - 6 um (kept)
+     - 8.01 dB, 10.90 MHz, 34.3 dB
+     - 7.03 dB, 8.19 MHz, 31.3 dB
+     - 7.46 dB, 8.36 MHz, 30.9 dB
+     - 8.68 dB, 13.08 MHz, 34.8 dB
+   * - 6.5 um
+     - 8.18 dB, 10.93 MHz, 34.7 dB
+     - 7.21 dB, 8.21 MHz, 31.7 dB
+     - 7.61 dB, 8.45 MHz, 30.8 dB
+     - stopped before it ended
+   * - 8 um
+     - 8.39 dB, 10.97 MHz, 34.9 dB
+     - 7.57 dB, 8.50 MHz, 32.8 dB
+     - 7.92 dB, 8.70 MHz, 31.6 dB
+     - 8.93 dB, 13.29 MHz, 34.5 dB
+
+With 6 um every filter row is met at every corner, with the least margin
+0.19 MHz of bandwidth at ss_cold, 0.9 dB of rejection at ss_hot and
+0.32 dB of loss at ff_cold. 8 um leaves 0.07 dB of loss at ff_cold, and
+6.5 um bought no bandwidth at ss_cold and no rejection at ss_hot for
+0.17 dB more loss at typical, so 6 um is kept. The phases bench still
+finds no overlap at any corner; the gap at ff_cold is 36 ps. S11 stays
+between -13.0 and -15.7 dB and the power rises by 0.05 to 0.11 mW.
+
+The filter also prints the worst comb image at 800 MHz - f. At ss_hot the
+phases alternate between 0.497 ns for phases 0 and 2, whose NANDs take
+pclk_b, and 0.473 ns for phases 1 and 3, which take pclk (the cause was not
+traced further), and the image rises to -21.8 dBc against -25.3 dBc before; it is -31.9,
+-25.8 and -32.9 dBc at tt, ss_cold and ff_cold. The specification has no
+row on it.
+
+21. Mismatch at typical
+=======================
+
+``make filter-mismatch`` (``signoff sim -j 3 signoff/ankaline.toml filter
+--corner tt --samples 3``, extracted core, the design of note 20) ran the
+filter at typical with three fixed-seed mismatch samples. No sample failed
+a row. Beside the nominal run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Three samples
+   * - Notch (codes), code
+     - 11.074, 11
+     - 11.071 to 11.075, 11
+   * - Loss (dB)
+     - 8.01
+     - 7.95 to 8.04
+   * - Bandwidth (MHz)
+     - 10.90
+     - 10.76 to 10.85
+   * - Rejection (dB)
+     - 34.3
+     - 34.2 to 34.4
+   * - S11 (dB)
+     - -13.0
+     - -13.2 to -12.9
+   * - Worst comb image (dBc)
+     - -31.9
+     - -31.8 to -30.2
+
+The loss spread is 0.09 dB and the worst image rises by 1.6 dB. The path
+and bank capacitors of the schematics are single instances with m (50
+units for each C1 path, 25 for each schematic C2 path, 1 to 16 for the
+bank bits). The kit's cap_mim_m3_1 model draws its mismatch once an
+instance, but divides it by the square root of the instance's area times
+its multiplier, so one draw gives the whole array the spread of that many
+independent units, which is what a path's total capacitance has. Repeating
+the instances would therefore not change these figures, and they were not
+repeated. The drawn two-port core has each unit as its own instance. What
+one draw cannot show is a spread inside an array; for paths that are each
+a parallel array that matters only through the total. The images come
+mainly from the timing: the nominal run's -31.9 dBc is already near the
+samples', and at ss_hot the phases' alternating widths (note 20) give
+-21.8 dBc with no mismatch at all.
+
+On the schematics, the kept design gave 8.33 dB, 10.97 MHz and 35.5 dB at
+tt (code 12, notch 11.50), 6.99 dB, 8.95 MHz and 34.5 dB at ss_cold (code
+9, notch 8.98), 7.53 dB, 8.89 MHz and 33.5 dB at ss_hot (code 9) and
+8.89 dB, 13.21 MHz and 35.6 dB at ff_cold (code 15), with S11 from -12.6
+to -13.5 dB (``signoff sim -j 4 --schematic signoff/ankaline.toml filter
+--corner tt,ss_cold,ss_hot,ff_cold``). The extracted core puts the notch
+about 0.4 code lower, so most corners run one code apart in the two
+views. At ss_cold, where both take code 9, the drawn core costs 0.76 MHz
+of bandwidth and 3.2 dB of rejection. Three scratch copies of that run's
+extracted netlist, each with one group of capacitances taken out, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold, code 9, extracted
+     - Loss (dB)
+     - Bandwidth (MHz)
+     - Rejection (dB)
+   * - As extracted
+     - 7.03
+     - 8.19
+     - 31.3
+   * - Without the six path-to-path capacitances
+     - 7.07
+     - 8.27
+     - 31.1
+   * - Without the four path-to-vss capacitances
+     - 7.05
+     - 8.25
+     - 31.2
+   * - Without every capacitance at nodes a and b (notch 8.96)
+     - 6.99
+     - 8.20
+     - 31.8
+
+None of the three groups accounts for the cost, so it lies in what the
+scratch runs left in place: the drawn switches and drivers (the extracted
+devices' junction areas and the drivers' own wiring, which slows the gate
+edges) were not separated further. That is where a later layout pass
+should look first; the margins at ss_cold (0.19 MHz) and ss_hot (0.9 dB)
+hang on it.

@@ -90,14 +90,17 @@ yet in the design.
      - No separate design bandwidth. C1 and C2 were set from filter runs
        at 0.8 of their synthesis values (design notes, note 9), which give
        9.18 MHz and -9.6 dB of S11 at typical.
-     - ``input_match`` and ``bandwidth``, every corner. The bandwidth
-       misses at ss_hot and ss_cold and is pending.
+     - ``input_match`` and ``bandwidth``, every corner, on the extracted
+       core: met at every corner since design note 20 (8.19 MHz at
+       ss_cold the least).
    * - R10
      - A fallback code hid a failed model.
      - Lets a failing row pass
      - The filter bench fails when a block run or the model fails.
      - A test that breaks the model's output: *waits* for the model.
-       Until then the code is written in the bench and listed as pending.
+       Until then the filter bench takes the notch of its own .ac sweep
+       plus ``TRIM_OFFSET``, listed as ``trimmed_code`` in
+       ``signoff/pending``.
    * - R11
      - Faults planted on the filter bench double the CI time.
      - Minor
@@ -138,7 +141,10 @@ yet in the design.
      - A tone plan with no tone on another's image, on a 1 MHz grid with a
        1 µs window, the worst image printed as a figure, and tones read by
        an exact Fourier integral rather than a uniform resampling.
-     - *pending*
+     - ``make test``: no tone on another's image, a known image read at
+       its level, and a tone read through uneven steps
+       (``tests/test_filter.py``). ``filter`` prints ``image_dbc`` at every
+       corner (design notes 14 and 19).
    * - R16
      - At typical the 350 MHz tone moved 0.46 dB between the first and the
        second microsecond of the filter window. Nodes a and b are held by
@@ -146,7 +152,11 @@ yet in the design.
      - Makes the slow-corner rejection misses unreadable
      - Remove the slow time constant (the bias network or the bench's
        initial state) and print each figure's drift across the window.
-     - *pending*
+     - ``filter`` prints a ``_drift_`` figure for each row between windows
+       0.125 µs apart, within 0.09 dB and 0.1 MHz at every corner; the
+       stop-band tones at -20 dBm removed the rejection's drift, which
+       came from the transient's error, and the bias was kept (design
+       note 17). ``make test`` reads a known drift.
    * - R17
      - The harmonic-transfer noise model ranked Z0 = 70.7 ohm 1 dB better,
        where an ideal-switch transient gives it 0.19 dB worse. It gave
@@ -159,14 +169,18 @@ yet in the design.
        switching instants, with the phase width and the two-port delay as
        inputs, and counts the load's folded noise. The noise bench prints
        ``ladder_loss_db`` and ``available_loss_db`` beside ``nf_db``, fails
-       when ``nf_db`` is below the available loss, and names the noise it
-       leaves out.
+       when ``nf_db`` is below what a passive ladder of that available loss
+       makes at the corner's temperature, 1 + (L - 1) T / 290 K (at -20 C
+       that is below L itself), and names the noise it leaves out.
      - ``make test``: the model against ``benches/blocks/ladder_ideal.sp``
        in ngspice for the first cut, the two-port 312 ps later, Z0 =
        70.7 ohm, and 312 ps with 0.45 ns phases, each within 0.05 dB
        (7.370, 5.649, 7.560 and 4.773 dB at 401 MHz from both). Noise
-       figure equal to the available loss at 290 K. ``noise`` at typical
-       gives 7.59 dB against 7.49 dB of available loss (schematic).
+       figure equal to the available loss at 290 K, and the cold bound
+       in both directions. ``noise`` at typical gives 6.22 dB against
+       6.13 dB of available loss (schematic, 0.53 ns phases, 253 ps
+       delay), while the transistor filter loses 8.01 dB there, so the
+       estimate is low (README, Section 2).
    * - R18
      - Documents contradicted the record: the rejection budget and the
        synthesis values were said to hold, R9 named a 14 MHz design
@@ -198,7 +212,9 @@ yet in the design.
      - Cut the cost (tone plan, step limits, the climbs' share) so that
        every bench stays under half its time-out at that load and CI
        within 30 minutes idle, never by longer time-outs.
-     - *pending*
+     - ``calibrate`` and ``filter`` print ``time_points``: 36,843 against
+       85,677 (43%) and 71,966 against about 161,000 (45%) at typical
+       (design notes 13, 14 and 20, README). CI wall time in the README.
    * - R21
      - Turning the worse climb into the better, argmin into argmax, or
        dropping the start-code check leaves every calibrate test passing,
@@ -206,7 +222,10 @@ yet in the design.
      - Lets a failing row pass
      - A known-answer test of the calibrate figures in both orders, and a
        row that the climb ends on the notch code.
-     - *pending*
+     - ``make test``: the calibrate figures from two climbs in both orders,
+       a climb that steps off the best code, a notch near the top code,
+       and missing or garbled files (``tests/test_calibrate.py``). Row
+       ``calibration_end`` (``final_code_error`` at most 0) at typical.
    * - R22
      - ``bash tools/run.sh filter`` printed the figures and exited non-zero,
        because ``model_agreement`` is not measured until the model exists.
@@ -226,7 +245,10 @@ yet in the design.
      - One trim offset chosen at typical (R12), every filter row taken at
        the notch plus that offset at every corner, and a design whose
        rejection does not hang on one code.
-     - *pending*
+     - ``filter`` prints ``notch_position``, ``notch_code`` and ``code``
+       (the notch plus ``TRIM_OFFSET``, 0) at every corner; ``make test``
+       holds the bench's offset equal to the logic's (``tests/test_trim.py``).
+       Codes at typical and the slow corners in design notes 18 and 20.
    * - R24
      - All three sections switch on the same instants with 0.51 ns phases.
        With ideal switches a two-port delay of 78 to 312 ps lowers the
@@ -237,7 +259,9 @@ yet in the design.
        with a width and a delay that do not scale with the corner as a
        gate race does, then a rebalance. The phases bench covers each
        section's overlap, width and delay at every corner.
-     - *pending*
+     - ``phases`` prints the overlap, each phase's width, the two-port
+       delay and width at every corner (design notes 16 and 20); the filter
+       rows at every corner on the extracted core.
    * - R25
      - No leaf schematic has a wire. clkgen has 378 net labels, so the
        topology cannot be read.

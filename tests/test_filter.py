@@ -17,7 +17,7 @@ from ankaline_meas import filter as meas
 AMPLITUDE  = 7.3e-3
 LOSS_DB    = 5.2
 REFLECTION = 0.85
-STOP_S     = 1.5e-6
+STOP_S     = 1.25e-6
 POWER_W    = 8.5e-3
 
 

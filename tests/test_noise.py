@@ -20,7 +20,7 @@ TT_VALUES = {
     "ron_oneport_ohm": 5.95362, "ron_twoport_ohm": 11.9145, "nf_lti_db": 5.79576,
     "kelvin": 300.15, "r0": 50, "z0": 100, "paths": 4, "f0": 4e8, "c1": 91e-12,
     "c2": 45e-12, "ct": 3.98e-12, "lt": 39.8e-9, "rcoil": 1.0, "rbias": 20e3,
-    "width": 0.505e-9, "delay": 0,
+    "width": 0.53e-9, "delay": 253e-12,
 }
 
 
@@ -48,9 +48,11 @@ def test_command_prints_estimate(tmp_path, monkeypatch, capsys):
                (line.split(" = ") for line in lines if " = " in line)}
     assert any("jitter" in line and "=" not in line for line in lines)
     assert set(figures) == {"fold_excess_db", "ladder_loss_db", "available_loss_db", "nf_db"}
-    # figures of this run when written: 7.588, 7.535, 7.487 and 1.792 dB
-    assert figures["nf_db"] == pytest.approx(7.588, abs=0.01)
-    assert figures["ladder_loss_db"] == pytest.approx(7.535, abs=0.01)
+    # figures of that run: nf_db 6.2168, ladder_loss_db 6.1757, available_loss_db
+    # 6.1274 and fold_excess_db 0.4211
+    assert figures["nf_db"] == pytest.approx(6.217, abs=0.01)
+    assert figures["ladder_loss_db"] == pytest.approx(6.176, abs=0.01)
+    assert figures["available_loss_db"] == pytest.approx(6.127, abs=0.01)
     assert figures["nf_db"] == pytest.approx(TT_VALUES["nf_lti_db"] + figures["fold_excess_db"],
                                              abs=1e-3)
     assert figures["nf_db"] >= figures["available_loss_db"]
@@ -67,8 +69,23 @@ def test_noise_below_available_loss_fails(monkeypatch):
     # a model that lost some of its noise sources
     broken = LadderResult(factor=10 ** 0.6, s21=10 ** -0.4, available_gain=10 ** -0.75)
     monkeypatch.setattr(noise, "switched", lambda ladder, nodes: broken)
-    with pytest.raises(MeasurementError, match="below the ladder's available loss"):
+    with pytest.raises(MeasurementError, match="passive ladder of 7.500 dB available loss"):
         noise.estimate(TT_VALUES)
+
+
+@pytest.mark.parametrize("kelvin, passes", [(233.15, True), (300.15, False)])
+def test_cold_ladder_bound(monkeypatch, kelvin, passes):
+    # 7.3 dB against 7.5 dB of available loss: below the bound at 300 K, and
+    # above the 6.65 dB that 1 + (L - 1) 233/290 gives at -40 C
+    values = {**TT_VALUES, "kelvin": kelvin}
+    values["nf_lti_db"] = db(ladder_noise(noise.ladder_from(values), switched=False).factor)
+    result = LadderResult(factor=10 ** 0.73, s21=10 ** -0.4, available_gain=10 ** -0.75)
+    monkeypatch.setattr(noise, "switched", lambda ladder, nodes: result)
+    if passes:
+        assert noise.estimate(values)["nf_db"] == pytest.approx(7.3, abs=0.01)
+    else:
+        with pytest.raises(MeasurementError, match="below the 7.500 dB"):
+            noise.estimate(values)
 
 
 def test_deck_disagreement_fails():
@@ -110,8 +127,8 @@ def test_missing_value(tmp_path, name):
 
 @pytest.mark.parametrize("line, message", [
     ("ron_oneport_ohm 5.9", "not 'name = number'"),
-    ("ron_oneport_ohm = ", "no number"),
-    ("ron_oneport_ohm = nan", "is nan"),
+    ("ron_oneport_ohm = ", "is not a number"),
+    ("ron_oneport_ohm = nan", "nan is not finite"),
     ("r0 = 50", "given twice"),
 ])
 def test_garbled_values(tmp_path, line, message):

@@ -18,7 +18,7 @@ setup() {
         apt-get install -y -qq make patch iverilog
     fi
     python3 -m pip install --quiet --disable-pip-version-check numpy pytest
-    for command in ngspice xschem signoff; do
+    for command in ngspice xschem magic signoff; do
         command -v "$command" >/dev/null || { echo "missing tool: $command (comes with the EDA image)"; exit 1; }
     done
     mkdir -p "$HOME/.xschem"

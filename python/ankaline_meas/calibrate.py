@@ -3,7 +3,6 @@
 # Sweep and climb figures of the calibrate bench
 # ============================================================================
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .command import run
-from .wrdata import MeasurementError, read_wrdata
+from .wrdata import MeasurementError, finite_number, read_wrdata
 
 # ---------------------------------------------------------------- bench plan
 CODES       = 32
@@ -214,14 +213,7 @@ def read_named(path, name):
     lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) != 1 or not lines[0].startswith(name + " "):
         raise MeasurementError(f"{path}: expected one line '{name} VALUE'")
-    text = lines[0][len(name):].strip().removeprefix("=").strip()
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{path}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{path}: {text} is not finite")
-    return value
+    return finite_number(lines[0][len(name):].strip().removeprefix("="), path)
 
 
 def main(argv=None):

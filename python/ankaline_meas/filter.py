@@ -24,8 +24,8 @@ IN_BAND_MHZ     = (396.0, 404.0)
 
 # ---------------------------------------------------------------- windows
 WINDOW_S        = 1e-6
-LATE_START_S    = 0.5e-6
-EARLY_START_S   = 0.25e-6
+LATE_START_S    = 0.25e-6
+EARLY_START_S   = 0.125e-6
 EDGE_DROP_DB    = 3.0
 MISSING_TONE    = 0.1
 COLUMNS         = ("time", "v(src)", "v(rf_in)", "v(rf_out)", "supply_power")

@@ -7,9 +7,9 @@ import math
 import sys
 from pathlib import Path
 
-from .npath import QUADRATURE, Ladder, ladder_noise
+from .npath import QUADRATURE, REFERENCE_KELVIN, Ladder, ladder_noise
 from .command import run
-from .wrdata import MeasurementError
+from .wrdata import MeasurementError, finite_number
 
 AGREEMENT   = 0.05
 CONVERGENCE = 0.01
@@ -40,12 +40,7 @@ def read_values(path):
         name = name.strip()
         if not equals or not name:
             raise MeasurementError(f"{path}: line {number} is not 'name = number': {line.strip()[:80]}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number} has no number for {name}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: {name} is {value}")
+        value = finite_number(text, f"{path}: line {number}, {name}")
         if name in values:
             raise MeasurementError(f"{path}: {name} given twice")
         values[name] = value
@@ -95,11 +90,15 @@ def estimate(values, nodes=QUADRATURE):
     nf_db = values["nf_lti_db"] + excess
     available_db = -10 * math.log10(result.available_gain)
 
-    # a passive ladder warmer than 290 K has at least its available loss as noise figure
-    if nf_db < available_db - AGREEMENT:
+    # A passive ladder whose lossy elements are all at T or warmer has a noise
+    # factor of at least 1 + (L - 1) T / 290 K, L its available loss: L itself
+    # from 290 K up, less at a cold corner. The load's folded noise is at 290 K.
+    coldest = min(ladder.kelvin, REFERENCE_KELVIN)
+    bound_db = 10 * math.log10(1 + (10 ** (available_db / 10) - 1) * coldest / REFERENCE_KELVIN)
+    if nf_db < bound_db - AGREEMENT:
         raise MeasurementError(
-            f"noise figure {nf_db:.3f} dB is below the ladder's available loss "
-            f"{available_db:.3f} dB")
+            f"noise figure {nf_db:.3f} dB is below the {bound_db:.3f} dB that a passive "
+            f"ladder of {available_db:.3f} dB available loss makes at {ladder.kelvin:.1f} K")
     return {
         "fold_excess_db":     excess,
         "ladder_loss_db":     -20 * math.log10(abs(result.s21)),

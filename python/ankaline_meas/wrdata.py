@@ -71,6 +71,17 @@ def read_wrdata(path, columns=None):
     return {name: table[:, names.index(name)] for name in wanted}
 
 
+def finite_number(text, where):
+    """The finite number written in text; where names it in the error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: '{text.strip()[:40]}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: {text.strip()} is not finite")
+    return value
+
+
 def _is_number(text):
     try:
         float(text)

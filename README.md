@@ -34,54 +34,106 @@ SystemVerilog in `rtl/`, and the measurement code is the Python package
 |---|---|
 | clkgen | Input buffer, master-slave TSPC divide-by-two, NAND4 phase decoder with a gap between phases |
 | phase_driver | Four-stage tapered inverter chain for one phase of one section |
+| phase_delay | Six-inverter chain that starts each two-port phase about an eighth of the period after the shunt phases |
 | shunt_section | Four 150 um NMOS switches to four MIM path capacitors, with four drivers |
-| twoport | Four paths of an input switch, a MIM path capacitor and an output switch, with drivers and bias resistors |
+| twoport | Four paths of an input switch, a MIM path capacitor and an output switch, with drivers and bias resistors; also drawn in Magic (`layout/twoport.tcl`, `doc/twoport_layout.png`) |
 | cap_bank | Fixed MIM plus five binary MIM bits with NMOS switches and gate buffers |
 | preamp | AC-coupled common-source stage, off when disabled |
 | envelope_detector | NMOS source follower with two sample switches and hold capacitors |
 | strongarm | StrongARM latch with SR output and input swap |
 | logic_buffer | Buffer for each logic signal entering the analog top |
 
-## 2. Results at typical
+## 2. Results
 
-The table below gives the figures at the typical corner (tt, 1.8 V,
-27 C). Each comes from `signoff sim signoff/ankaline.toml BENCH --corner tt`
-on the schematics, with estimated wire loads and no layout. The filter bench
-runs at code 15, written in the bench, until the model picks the trimmed
-code. The noise figure is an estimate: `.noise` of each section's linear
+The table gives every row of the specification at the four corners of
+`signoff/ankaline.limits.toml`: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
+ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), the slow corners with
+high and the fast one with low resistors and capacitors. The view is
+*extracted* where the two-port core is the extracted layout (capacitance
+only) and every other cell its schematic, and *schematic* where no drawn
+cell takes part. The filter runs at the code the chip takes: the notch of
+an .ac sweep of the 32 codes with the switches open, plus the trim offset
+TRIM_OFFSET (0); the codes were 11, 9, 8 and 14.
+
+Filter, startup, noise and phases figures come from
+`signoff sim -j 4 signoff/ankaline.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold`
+(noise at its three corners) on the design of the commit that adds design
+note 20, and the calibrate figures from
+`signoff sim -j 3 signoff/ankaline.toml calibrate --corner tt` (the nominal
+run and five fixed-seed mismatch samples) on the same design.
+
+| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| In-band insertion loss | at most 9 dB | filter, extracted | 8.01 dB | 7.03 dB | 7.46 dB | 8.68 dB |
+| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 10.90 MHz | 8.19 MHz | 8.36 MHz | 13.08 MHz |
+| Passband centre | 396 to 404 MHz | filter, extracted | 401.14 MHz | 401.24 MHz | 401.34 MHz | 401.47 MHz |
+| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 34.3 dB | 31.3 dB | 30.9 dB | 34.8 dB |
+| Worst in-band S11 | at most -7 dB | filter, extracted | -13.0 dB | -14.0 dB | -15.7 dB | -13.6 dB |
+| Supply power | at most 15 mW, at tt | filter, extracted | 9.77 mW | 7.58 mW | 7.84 mW | 12.08 mW |
+| Model against transistors | at most 1 dB | filter | not measured: no model yet | | | |
+| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.84 ns | 8.80 ns | 8.12 ns | 7.03 ns |
+| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, schematic | 6.22 dB | 5.78 dB | 6.69 dB | not a row |
+| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 61.3 mV) | not a row | not a row | not a row |
+| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 59.6 to 62.3 mV) | not a row | not a row | not a row |
+| Trim loss gap | at most 0.5 dB | model | not built | | | |
+| Out-of-band IIP3 at 50 and 100 MHz offsets (stretch) | at least 10 dBm | model | not built | | | |
+| Logic bench failures, unknowns after reset | 0 | logic | not built | | | |
+| Routing, setup and hold of the logic | 0 violations, slack at least 0 | flow | not built | | | |
+
+The project's own rows:
+
+| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Overlap of neighbouring phases (gap at 0.4 V) | at most 0 ps | phases, schematic | 0 ps (62 ps) | 0 ps (118 ps) | 0 ps (103 ps) | 0 ps (36 ps) |
+| Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 (both climbs end on code 11, notch at 11.10 codes) | not a row | not a row | not a row |
+| Lowest voltage at node a during calibration | none | calibrate, extracted | -289 mV | not run | not run | not run |
+| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.13 dB | 3.38 dB | 3.57 dB | 2.83 dB |
+
+The noise figure is an estimate: `.noise` of each section's linear
 equivalent, with the switch resistance from a transistor run, plus the
-four-path folding excess from a harmonic analysis, since ngspice has no
-periodic noise analysis.
+four-path folding excess of a periodic time-domain analysis of the ladder
+with ideal switches, since ngspice has no periodic noise analysis. It
+leaves out the switches' channel noise while they turn on and off, clock
+and driver jitter, noise coupled through the gates, and the bank
+switches. Its ladder loses 6.18 dB at typical where the transistor filter
+loses 8.01 dB, and a passive filter's noise figure is at least its
+available loss, so the filter's own noise figure at typical is probably
+nearer 8 dB than 6.2 dB: still within the 12 dB row and the 9 dB stretch,
+but the estimate is low.
 
-| Figure | Bench | At tt | Limit |
-|---|---|---|---|
-| In-band insertion loss | filter | 8.39 dB | at most 9 dB |
-| -3 dB bandwidth | filter | 9.18 MHz | 8 to 18 MHz |
-| Passband centre | filter | 400.6 MHz | 396 to 404 MHz |
-| Rejection at 350 and 450 MHz | filter | 30.8 dB | at least 30 dB |
-| Worst in-band S11 | filter | -9.6 dB | at most -7 dB |
-| Supply power | filter | 8.87 mW | at most 15 mW |
-| Noise figure estimate | noise | 8.0 dB | at most 12 dB (9 dB stretch) |
-| Supply at 90% to four running phases | startup | 7.8 ns | at most 20 ns |
-| Overlap of neighbouring phases | phases | 0 ps (gap 86 ps) | at most 0 ps |
-| Correct climb decisions from the best code plus and minus three | calibrate | 3 (smallest margin 48 mV, 47 to 51 mV in five mismatch samples) | at least 3 |
-| Lowest voltage at node a during calibration | calibrate | -243 mV | none |
-At the slow corners (ss, 1.62 V, -20 and 85 C) the bandwidth (7.8 MHz) and
-the rejection (29.8 to 29.9 dB) fall short. These rows, and every part not
-yet built, stand in `signoff/pending`. doc/design_notes.rst records the
-attempts and the trade between loss, rejection and bandwidth.
+The same filter bench on the schematics alone, and the cost of the drawn
+core, are in design note 20. Three filter runs at typical with mismatch (`make filter-mismatch`) gave
+losses of 7.95 to 8.04 dB, bandwidths of 10.76 to 10.85 MHz, rejections of
+34.2 to 34.4 dB and a worst comb image of -30.2 dBc, with no row failed (design note 21). The filter's figures at forced codes,
+the attempts behind the phase timing and the cost of the drawn core are in
+`doc/design_notes.rst` (notes 16 to 21); the review findings and the test
+or run that covers each are in `doc/design_review.rst`. The parts not yet
+built (the real-number model and its bench, the logic bench, the OpenROAD
+flow, the datasheet) and one miss at a corner crossing stand in
+`signoff/pending`.
 
 ## 3. Commands
 
 Two commands do all the set-up on a fresh machine of this kind, which
-already carries the EDA tools (ngspice, xschem, Icarus Verilog and signoff)
-and the SKY130 kit under `$PDK_ROOT`. They install the Debian and PyPI
-packages the project uses (make, patch, numpy, pytest).
+already carries the EDA tools (ngspice, xschem, Magic, KLayout, Netgen,
+Icarus Verilog and signoff) and the SKY130 kit under `$PDK_ROOT`. They
+install the Debian and PyPI packages the project uses (make, patch,
+iverilog, numpy, pytest).
 
 | Command | What it does |
 |---|---|
-| `bash tools/run.sh filter` | Netlists every cell and runs the filter bench at the typical corner, printing its figures (about 20 minutes on one core) |
-| `bash tools/run.sh test` | Netlists every cell and runs the tests of the measurement code |
+| `bash tools/run.sh filter` | Netlists every cell, draws the two-port core, and runs the filter bench at the typical corner on the extracted core, printing its figures (about 9 minutes of one core); it exits 0 when the bench ran and every unmet row stands in `signoff/pending`, which it names |
+| `bash tools/run.sh test` | Netlists every cell, draws the core, and runs the tests of the measurement code |
+
+Further make targets, each run once for the figures the design notes
+quote:
+
+| Target | What it runs |
+|---|---|
+| `make filter-mismatch` | The filter at typical with three mismatch samples |
+| `make blocks` | The block benches under `benches/blocks`: T-section .ac, preamplifier gain, comparator offset and the ideal-switch ladder |
+| `make crossings` | The shortest bench of each block at the corner crossings of `crossings/crossings.toml` (design note 15) |
+| `make layout`, `make png` | The Magic layout of twoport, and `doc/twoport_layout.png` from it |
 
 ## 4. Sign-off
 
@@ -92,11 +144,10 @@ in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`,
 which CI prints, with its measured figure and its reason.
 
-The locked rows of the specification are in `signoff/ankaline.limits.toml`,
-a copy of the lock. The benches, cells, own rows and planted faults are in
-`signoff/ankaline.toml`.
+`signoff/ankaline.toml` holds the benches, cells, own rows and planted
+faults of the filter, and includes the locked rows of the specification,
+`signoff/ankaline.limits.toml`. `signoff/twoport.toml` holds the drawn
+two-port core alone: DRC in KLayout and Magic, LVS, extraction, its loss
+at every corner, and a planted layout fault.
 
-A whole CI run on a clean clone took 2013 s (34 minutes) on eight cores,
-most of it the four filter transients, which run side by side. The runs add
-up to about 3.3 hours of one core, so two cores would need about 100
-minutes. That estimate was not run.
+CI_TIME
