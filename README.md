@@ -122,7 +122,7 @@ iverilog, numpy, pytest).
 
 | Command | What it does |
 |---|---|
-| `bash tools/run.sh filter` | Netlists every cell, draws the two-port core, and runs the filter bench at the typical corner on the extracted core, printing its figures (about 9 minutes of one core); it exits 0 when the bench ran and every unmet row stands in `signoff/pending`, which it names |
+| `bash tools/run.sh filter` | Netlists every cell, draws the two-port core, and runs the filter bench at the typical corner on the extracted core, printing its figures (about 10 minutes of one core); it exits 0 when the bench ran and every unmet row stands in `signoff/pending`, which it names |
 | `bash tools/run.sh test` | Netlists every cell, draws the core, and runs the tests of the measurement code |
 
 Further make targets, each run once for the figures the design notes
@@ -150,4 +150,11 @@ faults of the filter, and includes the locked rows of the specification,
 two-port core alone: DRC in KLayout and Magic, LVS, extraction, its loss
 at every corner, and a planted layout fault.
 
-CI_TIME
+A whole CI run (`env HOME=$(mktemp -d) bash .ci/run`) on a clean clone of
+commit 5876963 took 1244 s (21 minutes) on an eight-core machine that ran
+nothing else, and ended `SIGNOFF OPEN` for ankaline and `SIGNOFF PASS` for
+twoport. The four filter runs took 476 to 958 s each (ff_cold the longest,
+against a 60-minute time-out) and the six calibrate runs 167 to 231 s
+(30-minute time-out), all side by side. The clone sat outside the project's
+usual folder, so its lock check found no lock to compare and reported
+itself not applicable. No run was made on a loaded machine.
