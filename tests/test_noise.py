@@ -76,7 +76,7 @@ def test_noise_below_available_loss_fails(monkeypatch):
 @pytest.mark.parametrize("kelvin, passes", [(233.15, True), (300.15, False)])
 def test_cold_ladder_bound(monkeypatch, kelvin, passes):
     # 7.3 dB against 7.5 dB of available loss: below the bound at 300 K, and
-    # above the 6.65 dB that 1 + (L - 1) 233/290 gives at -40 C
+    # above the 6.74 dB that 1 + (L - 1) 233/290 gives at -40 C
     values = {**TT_VALUES, "kelvin": kelvin}
     values["nf_lti_db"] = db(ladder_noise(noise.ladder_from(values), switched=False).factor)
     result = LadderResult(factor=10 ** 0.73, s21=10 ** -0.4, available_gain=10 ** -0.75)

@@ -55,12 +55,12 @@ cell takes part. The filter runs at the code the chip takes: the notch of
 an .ac sweep of the 32 codes with the switches open, plus the trim offset
 TRIM_OFFSET (0); the codes were 11, 9, 8 and 14.
 
-Filter, startup, noise and phases figures come from
-`signoff sim -j 4 signoff/ankaline.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold`
-(noise at its three corners) on the design of the commit that adds design
-note 20, and the calibrate figures from
-`signoff sim -j 3 signoff/ankaline.toml calibrate --corner tt` (the nominal
-run and five fixed-seed mismatch samples) on the same design.
+Every figure below comes from the CI run of commit 5876963 on a clean
+clone (`signoff run` of `signoff/ankaline.toml` and `signoff/twoport.toml`,
+whose logs were read for the per-corner values); the calibrate figures are
+its nominal run and five fixed-seed mismatch samples. Earlier runs of
+`signoff sim` on the same design, quoted in design note 20, gave the same
+numbers.
 
 | Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
