@@ -4,21 +4,19 @@ Ankaline filter multitone at the trimmed code
 * S21, S11, bandwidth and power from one multitone
 * ============================================================================
 
-.include ../spice/ankaline.spice
+.include {header}
+.include {cells}
+.include {root}/spice/ankaline.spice
 
 * ---------------------------------------------------------------- settings
 * 20 mV peak open circuit is -30 dBm available from 50 ohm, for each comb
 * tone. The 350 and 449 MHz tones are at -20 dBm, so that what passes the
 * filter stands well above the transient's numerical error (design note 17).
-* trim_offset is the product constant TRIM_OFFSET of rtl/ankaline_cal.sv.
-* A code of -1 takes the notch plus trim_offset; 0 to 31 forces a code.
-.param amp         = 20m
-.param amp_stop    = 63.2m
-.param trim_offset = 0
-.param code        = -1
-.csparam trim_offset = {trim_offset}
-.csparam forced_code = {code}
-.csparam supply      = {vdd}
+* The code is the one the model's calibration ends on at this corner.
+.param amp      = 20m
+.param amp_stop = 63.2m
+.csparam code   = {code}
+.csparam supply = {vdd}
 
 * ---------------------------------------------------------------- supply and clock
 vvdd vdd 0 {vdd}
@@ -69,54 +67,7 @@ xdut rf_in rf_out clk_in run code0 code1 code2 code3 code4 idle idle idle idle i
 set num_threads=1
 setplot const
 
-* ---------------------------------------------------------------- notch
-* With run low every switch is open, and the input T-section's series
-* resonance shows as a notch at rf_in, as the chip's pilot sweep sees it.
-* The sweep is small-signal, at 400 MHz, over all 32 codes.
-alter vrun dc = 0
-let levels = vector(32) * 0
-let k = 0
-while k lt 32
-  let bits = k
-  foreach bit 0 1 2 3 4
-    let level = supply * (bits - 2 * floor(bits / 2))
-    alter vcode{$bit} dc = $&level
-    let bits = floor(bits / 2)
-  end
-  ac lin 1 400e6 400e6
-  let levels[k] = mag(v(rf_in))
-  destroy
-  let k = k + 1
-end
-let notch = 0
-let k = 1
-while k lt 32
-  if levels[k] lt levels[notch]
-    let notch = k
-  end
-  let k = k + 1
-end
-
-* position between codes from a parabola through the notch in dB
-let position = notch
-if notch gt 0 and notch lt 31
-  let below = db(levels[notch - 1])
-  let middle = db(levels[notch])
-  let above = db(levels[notch + 1])
-  let position = notch + 0.5 * (below - above) / (below - 2 * middle + above)
-end
-
 * ---------------------------------------------------------------- code
-let code = notch + trim_offset
-if code gt 31
-  let code = 31
-end
-if code lt 0
-  let code = 0
-end
-if forced_code ge 0
-  let code = forced_code
-end
 let bits = code
 foreach bit 0 1 2 3 4
   let level = supply * (bits - 2 * floor(bits / 2))
@@ -135,8 +86,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata filter.txt v(src) v(rf_in) v(rf_out) supply_power
 let time_points = length(time)
-echo "notch_code = $&notch"
-echo "notch_position = $&position"
 echo "code = $&code"
 echo "time_points = $&time_points"
 .endc

@@ -977,3 +977,175 @@ devices' junction areas and the drivers' own wiring, which slows the gate
 edges) were not separated further. That is where a later layout pass
 should look first; the margins at ss_cold (0.19 MHz) and ss_hot (0.9 dB)
 hang on it.
+
+22. Real-number model
+=====================
+
+``model/ankaline_model.sv`` holds the ladder at the harmonics of the clock.
+Each path's capacitor is reached from its ports through the switch
+conductance of the path, taken as constant over short segments of one clock
+period, and is solved exactly between the segment edges for node voltages
+at (1 + 4k) f0 plus the signal offset, k from -6 to 6. The current each
+port draws at each of those harmonics, per volt at each, is the path's
+conversion matrix. The four paths of a section add up to four times one
+path's matrix, since every pair of harmonics in the set differs by a
+multiple of four. The linear network (terminations, banks, coils, node
+loads) is diagonal in harmonics, and one complex solve of the node
+equations gives the node voltages. With the switches open only the
+fundamental is kept, which is the notch that the pilot sees.
+
+The parameters come from four block decks in ``benches/model``, run at the
+bench's corner on the cells that signoff hands the bench (the two-port core
+extracted, the rest schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it gives the model
+   * - ac.sp
+     - The bank's Y-parameters at 400 MHz for each code (series Rs and Cs,
+       shunt loads on either side), the coil, each section's node admittance
+       with every path open, the path capacitance from the admittance with
+       path 0 closed, the preamplifier's input admittance enabled and
+       disabled, and each switch's current against node voltage (DC)
+   * - switching.sp
+     - Each switch's conductance over one period, from clkgen, the two-port
+       delays and the drivers as built, with paths 0 and 2 held at +30 and
+       -30 mV: the difference of their currents half a period apart is
+       twice the switch current, and the gate-edge currents cancel
+   * - front_end.sp
+     - Preamplifier, detector and comparator together: the held level at
+       each of the 32 codes' pilot amplitudes (the detector transfer), and
+       the notch code against its closer neighbour fired direct and swapped,
+       in both orders
+   * - offset.sp
+     - The comparator's offset from a slow ramp about the detector's level
+       at the notch
+
+``python/ankaline_meas/model.py`` runs the decks, writes the parameter file
+and runs the model in Icarus with ``rtl/ankaline_cal.sv`` climbing on it
+(``benches/model_climb.sv``). The model bench takes about 2.5 minutes of
+one core at typical. The filter bench runs the same block decks and the
+climb from code 16 before its transient, about 2 minutes, and fails when
+any of them fails (finding R10, ``tests/test_model.py``).
+
+Tests (``tests/test_model.py``) hold the model to known answers: ideal four
+paths between 50 ohm ends lose 1.821 dB against sinc\ :sup:`2`\ (π/4),
+1.824 dB; 64 paths lose 0.007 dB; a 2 and a 5 ohm switch agree within
+0.02 dB with the tank equivalent at f0 (the switch in series with the
+harmonic shunt (R0/2 + Ron)/(1/sinc\ :sup:`2` - 1)); and the ideal-switch
+ladder of ``benches/blocks/ladder_ideal.sp`` at 401 MHz gives 7.18 dB in the
+model against 7.37 dB in the transient with every section on the same
+instants, and 5.70 against 5.65 dB with the two-port 312 ps later.
+
+The harmonic set is cut at 25 f0. With switches of 5 ohm and more, as
+built (5.9 ohm shunt and 10 ohm two-port switches at typical), six
+harmonics on each side came within 0.07 dB of the exact periodic solution
+of ``npath.py`` in scratch runs. With 0.5 ohm switches and phases without
+a gap the cut does not converge (23.9 dB at sixteen harmonics against
+9.31 dB exact), because the charge shared at each hand-over drives the
+harmonics that the cut holds at 0 V. The single-section tests carry the
+terminations inside the paths instead, which is exact there.
+
+On the extracted core at typical the model gave 8.02 dB at code 11 where
+the transistor filter gave 8.01 dB (``signoff sim signoff/ankaline.toml
+filter --corner tt``), and 6.81 dB, 32.2 dB of rejection and -8.4 dB of
+S11 at code 5, where a forced-code run of the filter gave 6.90 dB,
+15.4 MHz, 32.0 dB and -9.3 dB. The figures at every corner are in the
+README.
+
+The model leaves out the capacitance between paths and from paths to the
+substrate in the drawn core, a spread between the four paths (one path's
+waveform stands for all four), the change of switch resistance with the
+signal, and the charge that the gate edges inject. The out-of-band IIP3
+takes the whole blocker at each switched node across its closed switch,
+which bounds the swing from above, fits the cubic term of the block run's
+switch current over +-0.2 V, and adds the products of the four switched
+nodes in magnitude.
+
+23. Trimmed code and the lowest-loss code
+=========================================
+
+The model bench takes the best code as the lowest-loss code among those at
+which the model's filter meets the rejection and input-match rows (at
+least 30 dB at 350 and 450 MHz, at most -7 dB from 396 to 404 MHz). The
+loss alone keeps falling towards code 0 at first (note 18), then turns up
+steeply below the codes listed here. Per code, at each corner (model bench,
+``signoff sim``; loss in dB, rejection in dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Notch code, loss, rejection
+     - Best code, loss, rejection, S11
+     - Gap (dB)
+   * - tt
+     - 11: 8.05, 34.4
+     - 5: 6.81, 32.2, -8.4
+     - 1.24
+   * - ss_hot
+     - 8: 7.59, 31.3
+     - 4: 7.50, 32.3, -7.9
+     - 0.08
+   * - ss_cold
+     - 9: 7.11, 31.8
+     - 8: 7.00, 31.0, -13.2
+     - 0.11
+   * - ff_cold
+     - 14: 9.12, 34.3
+     - 6: 6.56, 38.2, -11.2
+     - 2.55
+
+Between the notch and the lowest-loss code the rejection dips below 30 dB
+at typical (codes 6 to 9) and at ff_cold (codes 8 to 12), and rises again
+below them. The filter on transistors at typical and code 5 (a forced-code
+run, above) meets every filter row with 1.1 dB less loss than at the notch
+code, so the model's reading is not an artefact of the model. The distance
+from the notch to the best code is 6, 4, 1 and 8 codes at the four corners,
+so no single trim offset puts every corner within 0.5 dB. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst gap (dB)
+     - Outcome
+   * - TRIM_OFFSET 0 (the design)
+     - 2.55 at ff_cold
+     - Every filter row met on transistors
+   * - TRIM_OFFSET -1 and -2
+     - 2.29 and 2.02 at ff_cold
+     - At -1 the model gives 29.9 dB of rejection at ss_hot
+   * - TRIM_OFFSET -6, the typical best
+     - 1.05 at ss_hot
+     - The model's S11 at ss_hot (code 2) is -6.1 dB, which breaks
+       input_match
+   * - A climb on the pilot at rf_in with the switches running
+     - not reached
+     - The model's level at rf_in against code has its extremes at codes 3,
+       6 and 10 at typical and 5 at ff_cold, not at the lowest-loss code,
+       so a hill-climb on it cannot find that code (scratch runs of the
+       model's network)
+
+The trim_loss row therefore stays open in ``signoff/pending`` with these
+attempts. A calibration that finds the lowest-loss code itself needs an
+observable that peaks there, such as the pilot's level at rf_out with the
+switches running, which the front end does not reach today. TRIM_OFFSET
+stays 0, which keeps every filter row met at every corner.
+
+24. Front end at every corner
+=============================
+
+The model bench fires the transistor front end on the notch code and its
+closer neighbour in both orders at every corner (own row front_end: four
+correct firings). Each order first holds the first code's level for four
+settling times: in a climb the detector comes from a neighbouring code,
+while straight after the transfer sweep it comes from the largest level
+and a falling level settles slowest. Without that hold the first order at
+ss_cold and ss_hot held det_a 30 mV high and fired wrongly (a scratch run).
+With it every corner fires correctly; the held difference is smallest at
+ss_cold, 4.4 mV, where the notch lies near the middle between codes 8 and
+9 (pilot amplitudes 16.9 and 16.4 mV), and the nominal comparator offset
+is 0 mV within the ramp's 0.4 mV step.

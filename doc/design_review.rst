@@ -46,14 +46,15 @@ yet in the design.
      - Blocks model agreement and noise
      - C_2port = N C2 / 2 = Ls / Z0\ :sup:`2`, and each section's harmonic
        loss from the network's admittance at 3f0, 5f0 and 7f0.
-     - Model unit test and ``model_agreement``: *waits* for the model.
-       The noise estimate's switched model gives sinc\ :sup:`2`\ (π/4)
-       for ideal paths between equal terminations (``make test``).
+     - ``make test`` (``tests/test_model.py``): the real-number model gives
+       1.821 dB for ideal four paths between 50 ohm ends and 0.007 dB for
+       64 paths. ``model_agreement`` at every corner (design note 22). The
+       noise estimate's switched model gives sinc\ :sup:`2`\ (π/4) too.
    * - R4
      - The four-path loss was budgeted at 3 dB and at 5.9 dB.
      - Eats most of the loss margin
      - The budget carries the range; the transistor run settles it.
-     - ``insertion_loss`` at every corner. ``model_agreement``: *waits*.
+     - ``insertion_loss`` and ``model_agreement`` at every corner.
    * - R5
      - A -5 dBm pilot swung node a by 0.67 V and turned on open two-port
        switches.
@@ -74,8 +75,10 @@ yet in the design.
      - Eats trim loss and S11 margins
      - The model prints the notch code and the best code, and the logic
        adds one fixed trim offset (see R12).
-     - ``trim_loss`` and ``input_match`` at the trimmed code: *waits* for
-       the model.
+     - The model bench prints the notch, best and trimmed codes at every
+       corner; ``input_match`` at the trimmed code. ``trim_loss`` is not
+       met: the lowest-loss code lies 1 to 8 codes below the notch,
+       differently at each corner (design note 23, ``signoff/pending``).
    * - R8
      - Bias resistors on the off bank bits traded loss against settling.
      - Eats a third of the loss margin
@@ -97,10 +100,11 @@ yet in the design.
      - A fallback code hid a failed model.
      - Lets a failing row pass
      - The filter bench fails when a block run or the model fails.
-     - A test that breaks the model's output: *waits* for the model.
-       Until then the filter bench takes the notch of its own .ac sweep
-       plus ``TRIM_OFFSET``, listed as ``trimmed_code`` in
-       ``signoff/pending``.
+     - The filter bench runs the model's block decks and the logic's climb
+       on the model before its transient, takes the code the climb ends
+       on, and exits non-zero when any of them fails.
+       ``tests/test_model.py`` cuts the model's output short and sees the
+       filter bench fail before its transient.
    * - R11
      - Faults planted on the filter bench double the CI time.
      - Minor
@@ -114,7 +118,10 @@ yet in the design.
      - One trim offset, chosen at typical, is a product constant used
        unchanged at every corner by the model, the logic bench and the
        filter bench. The best code is still found at each corner.
-     - ``trim_loss``: *waits* for the model.
+     - ``TRIM_OFFSET`` lives in ``rtl/ankaline_cal.sv`` alone. The model
+       bench and the logic bench read it from the logic, and the filter
+       bench runs at the code the logic's climb ends on (``make test``,
+       ``tests/test_trim.py``). ``trim_loss`` is not met (R7).
    * - R13
      - The comparator runs on transistors only at typical. At ss, -20 C and
        1.62 V the follower output can sit below the latch's working range.
@@ -123,15 +130,18 @@ yet in the design.
        at every corner with two neighbouring-code amplitudes in both
        orders, fails on a wrong or missing decision, and passes the
        measured offset to the model.
-     - *waits* for the model bench.
+     - Own row ``front_end``: four correct firings at every corner, the
+       smallest held difference 4.4 mV at ss_cold (design note 24).
    * - R14
      - Far from the notch the preamplifier clips, both held voltages are
        equal, the two orders disagree, and the climb stops at its start.
      - Blocks calibration from a far start code
      - Before the first agreed decision a tie steps on in one direction,
        reversing at the end codes, and the decision limit is raised.
-     - ``calibrate``. The logic bench climbs from every start code:
-       *waits*.
+     - ``calibrate``. The logic bench climbs from every start code at the
+       four corners' model parameters, with the detector clipped and the
+       codes mirrored so that climbs turn round at both end codes
+       (``logic.failures``).
    * - R15
      - The filter bench's tones at 400 ± (k + 0.5) MHz sit on each
        other's images at 800 MHz - f. One phase 10 ps late puts an image at
@@ -172,7 +182,7 @@ yet in the design.
        when ``nf_db`` is below what a passive ladder of that available loss
        makes at the corner's temperature, 1 + (L - 1) T / 290 K (at -20 C
        that is below L itself), and names the noise it leaves out.
-     - ``make test``: the model against ``benches/blocks/ladder_ideal.sp``
+     - ``make test``: the noise model against ``benches/blocks/ladder_ideal.sp``
        in ngspice for the first cut, the two-port 312 ps later, Z0 =
        70.7 ohm, and 312 ps with 0.45 ns phases, each within 0.05 dB
        (7.370, 5.649, 7.560 and 4.773 dB at 401 MHz from both). Noise
@@ -180,7 +190,9 @@ yet in the design.
        in both directions. ``noise`` at typical gives 6.22 dB against
        6.13 dB of available loss (schematic, 0.53 ns phases, 253 ps
        delay), while the transistor filter loses 8.01 dB there, so the
-       estimate is low (README, Section 2).
+       estimate is low (README, Section 2). The real-number model against
+       the same transient within 0.3 dB, with the two-port on the shunt
+       instants and 312 ps later (``tests/test_model.py``).
    * - R18
      - Documents contradicted the record: the rejection budget and the
        synthesis values were said to hold, R9 named a 14 MHz design
@@ -268,7 +280,10 @@ yet in the design.
      - Minor
      - Wires on each signal path, labels for supplies, phases and buses,
        and netlists unchanged but for net names.
-     - *pending*
+     - Every leaf schematic redrawn with wires. netgen matched each new
+       netlist with the old one, nine byte for byte; strongarm's two inner
+       NAND nodes are now net1 and net2. The phases and startup figures and
+       the two-port core's LVS were the same before and after.
 
 2. Budgets against the first cut
 ================================

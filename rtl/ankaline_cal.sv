@@ -33,6 +33,10 @@ module ankaline_cal (
     localparam int COUNT_BITS    = 4;
     localparam int DECISION_BITS = 7;
 
+    localparam logic [COUNT_BITS-1:0]    WAKE_LAST     = COUNT_BITS'(WAKE_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0]    SETTLE_LAST   = COUNT_BITS'(SETTLE_CYCLES - 1);
+    localparam logic [DECISION_BITS-1:0] DECISION_LAST = DECISION_BITS'(DECISION_LIMIT - 1);
+
     typedef enum logic [3:0] {
         IDLE,
         WAKE,
@@ -82,6 +86,13 @@ module ankaline_cal (
     // Negative sums clamp to 0, sums of 32 and above to 31.
     assign final_code = trimmed[6] ? 5'd0 : trimmed[5] ? 5'd31 : trimmed[4:0];
 
+    // ------------------------------------------------------------ timer
+    logic timing;
+    logic count_last;
+
+    assign timing     = state == WAKE || state == TRACK_A || state == TRACK_B;
+    assign count_last = count == (state == WAKE ? WAKE_LAST : SETTLE_LAST);
+
     // ------------------------------------------------------------ decision
     // The direct firing reads 1 when the current code's level (det_a) is the
     // larger; the swapped firing reads 1 when the neighbour's is. They agree
@@ -89,10 +100,19 @@ module ankaline_cal (
     logic agree;
     logic neighbour_smaller;
     logic last_decision;
+    logic step_on;
+    logic turn_back;
 
     assign agree             = direct_result != cmp_out;
     assign neighbour_smaller = direct_result;
-    assign last_decision     = decisions == DECISION_LIMIT - 1;
+    assign last_decision     = decisions == DECISION_LAST;
+
+    // Before the first agreed decision a tie steps on, so that a start where
+    // the preamplifier clips on both codes keeps moving. When the current
+    // code is the smaller, the climb looks at the other side before moving.
+    assign step_on   = !last_decision && (agree ? neighbour_smaller : !agreed);
+    assign turn_back = !last_decision && agree && !neighbour_smaller && behind_valid
+                       && !(left_valid && behind == left);
 
     // ------------------------------------------------------------ sequencer
     always_ff @(posedge clk or negedge rst_n) begin
@@ -119,6 +139,9 @@ module ankaline_cal (
         end else begin
             start_seen <= start;
 
+            if (timing)
+                count <= count_last ? '0 : count + 1'b1;
+
             case (state)
                 IDLE: begin
                     if (start && !start_seen) begin
@@ -128,7 +151,6 @@ module ankaline_cal (
                         left_valid <= 1'b0;
                         agreed     <= 1'b0;
                         decisions  <= '0;
-                        count      <= '0;
                         run        <= 1'b0;
                         det_enable <= 1'b1;
                         sample_a   <= 1'b1;
@@ -140,36 +162,26 @@ module ankaline_cal (
                 end
 
                 WAKE: begin
-                    if (count == WAKE_CYCLES - 1) begin
-                        count <= '0;
+                    if (count_last)
                         state <= TRACK_A;
-                    end else begin
-                        count <= count + 1'b1;
-                    end
                 end
 
                 // The code may change on the edge that opens sample_a: the
                 // detector's output filter keeps the new level off the hold
                 // capacitor for several nanoseconds.
                 TRACK_A: begin
-                    if (count == SETTLE_CYCLES - 1) begin
-                        count    <= '0;
+                    if (count_last) begin
                         sample_a <= 1'b0;
                         code     <= neighbour;
                         upward   <= step_up;
                         state    <= TRACK_B;
-                    end else begin
-                        count <= count + 1'b1;
                     end
                 end
 
                 TRACK_B: begin
-                    if (count == SETTLE_CYCLES - 1) begin
-                        count    <= '0;
+                    if (count_last) begin
                         sample_b <= 1'b0;
                         state    <= HOLD_B;
-                    end else begin
-                        count <= count + 1'b1;
                     end
                 end
 
@@ -195,37 +207,22 @@ module ankaline_cal (
                     swap      <= 1'b0;
                     decisions <= decisions + 1'b1;
 
-                    // Before the first agreed decision a tie steps on, so that a
-                    // start where the preamplifier clips on both codes keeps moving.
-                    if (!agree && !agreed && !last_decision) begin
-                        left       <= current;
+                    if (step_on || turn_back) begin
                         left_valid <= 1'b1;
-                        current    <= neighbour;
-                        code       <= neighbour;
+                        agreed     <= agreed || agree;
                         sample_a   <= 1'b1;
                         sample_b   <= 1'b1;
                         state      <= TRACK_A;
-                    end else if (agree && neighbour_smaller && !last_decision) begin
-                        left       <= current;
-                        left_valid <= 1'b1;
-                        current    <= neighbour;
-                        code       <= neighbour;
-                        agreed     <= 1'b1;
-                        sample_a   <= 1'b1;
-                        sample_b   <= 1'b1;
-                        state      <= TRACK_A;
-                    end else if (agree && behind_valid && !(left_valid && behind == left)
-                                 && !last_decision) begin
-                        // The current code is the smaller: look at the other side
-                        // before moving.
-                        left       <= neighbour;
-                        left_valid <= 1'b1;
-                        code       <= current;
-                        upward     <= !upward;
-                        agreed     <= 1'b1;
-                        sample_a   <= 1'b1;
-                        sample_b   <= 1'b1;
-                        state      <= TRACK_A;
+
+                        if (turn_back) begin
+                            left   <= neighbour;
+                            code   <= current;
+                            upward <= !upward;
+                        end else begin
+                            left    <= current;
+                            current <= neighbour;
+                            code    <= neighbour;
+                        end
                     end else begin
                         code       <= final_code;
                         run        <= 1'b1;

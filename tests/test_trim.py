@@ -1,6 +1,6 @@
 # ============================================================================
 # test_trim.py
-# One trim offset in the logic and the filter bench
+# One trim offset, held by the logic alone
 # ============================================================================
 
 import re
@@ -17,23 +17,19 @@ def logic_offset(text):
     return -int(value) if sign else int(value)
 
 
-def bench_offset(text):
-    found = re.findall(r"^\.param\s+trim_offset\s*=\s*(-?\d+)\s*$", text, flags=re.MULTILINE)
-    assert len(found) == 1, "benches/filter.sp must hold trim_offset once"
-    return int(found[0])
-
-
-def test_filter_bench_uses_the_product_constant():
-    logic = logic_offset((ROOT / "rtl" / "ankaline_cal.sv").read_text())
-    bench = bench_offset((ROOT / "benches" / "filter.sp").read_text())
-    assert logic == bench
+def test_benches_take_the_offset_from_the_logic():
+    # The filter bench runs at the code that the logic's climb on the model
+    # ends on, and the model bench reads TRIM_OFFSET from the logic itself.
+    filter_deck = (ROOT / "benches" / "filter.sp").read_text()
+    assert not re.search(r"trim_offset", filter_deck, flags=re.IGNORECASE)
+    climb = (ROOT / "benches" / "model_climb.sv").read_text()
+    assert "calibration.TRIM_OFFSET" in climb
+    assert logic_offset((ROOT / "rtl" / "ankaline_cal.sv").read_text()) in range(-8, 8)
 
 
 def test_readers_see_sign_and_value():
     assert logic_offset("localparam logic signed [3:0] TRIM_OFFSET = -4'sd3;") == -3
     assert logic_offset("localparam logic signed [3:0] TRIM_OFFSET = 4'sd2;") == 2
-    assert bench_offset(".param trim_offset = -3\n") == -3
-    assert bench_offset("* x\n.param trim_offset = 2\n") == 2
 
 
 def test_missing_constant_fails():
@@ -41,4 +37,5 @@ def test_missing_constant_fails():
     with pytest.raises(AssertionError):
         logic_offset("localparam int TRIM = 2;")
     with pytest.raises(AssertionError):
-        bench_offset(".param trim_offset = 1\n.param trim_offset = 2\n")
+        logic_offset("localparam logic signed [3:0] TRIM_OFFSET = 4'sd1;\n"
+                     "localparam logic signed [3:0] TRIM_OFFSET = 4'sd2;")

@@ -17,7 +17,7 @@ setup() {
         apt-get update -qq
         apt-get install -y -qq make patch iverilog
     fi
-    python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+    python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
     for command in ngspice xschem magic signoff; do
         command -v "$command" >/dev/null || { echo "missing tool: $command (comes with the EDA image)"; exit 1; }
     done

@@ -7,13 +7,13 @@ E {}
 T {================================================
 phase_driver.sch
 Tapered driver of one switch phase
-================================================} 0 -400 0 0 0.4 0.4 {}
-T {Ports} -440 -60 0 0 0.28 0.28 {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vss}
-T {Four inverters, tapered} -60 -70 0 0 0.28 0.28 {}
+================================================} -120 -400 0 0 0.4 0.4 {}
+T {Ports} -160 -110 0 0 0.28 0.28 {}
+T {Four inverters, tapered} -120 -190 0 0 0.28 0.28 {}
+C {devices/ipin.sym} -120 50 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 960 50 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -120 -60 0 1 {name=p3 lab=vdd}
+C {devices/iopin.sym} -120 160 0 1 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 W=2.4
 L=0.15
@@ -27,12 +27,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l6 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {light load on the phase route} 70 -10 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 170 0 0 {name=M2
+T {light load on the phase route} -40 -90 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2
 W=0.84
 L=0.15
 nf=1
@@ -45,12 +41,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 170 0 0 {name=l9 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 140 0 1 {name=l10 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {light load on the phase route} 70 160 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=M3
+T {light load on the phase route} -40 180 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M3
 W=4.5
 L=0.15
 nf=1
@@ -63,12 +55,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 340 0 0 {name=l13 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l14 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 20 310 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 340 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {weak pull-up delays each rise, so a gap of about 85 ps lowers the four-path loss} 70 330 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 510 0 0 {name=M4
+T {weak pull-up delays each rise, so a gap
+of about 85 ps lowers the four-path loss} 220 -100 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 100 0 0 {name=M4
 W=2.5
 L=0.15
 nf=1
@@ -81,12 +70,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 510 0 0 {name=l17 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l18 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 20 540 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {taper of three} 70 500 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=M5
+T {taper of three} 220 180 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M5
 W=24
 L=0.15
 nf=4
@@ -99,12 +84,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 680 0 0 {name=l21 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 20 710 0 1 {name=l22 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 680 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {taper of three} 70 670 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=M6
+T {taper of three} 480 -90 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=M6
 W=8
 L=0.15
 nf=2
@@ -117,12 +98,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 850 0 0 {name=l25 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 20 820 0 1 {name=l26 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 20 880 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 850 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {taper of three} 70 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=M7
+T {taper of three} 480 180 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M7
 W=78
 L=0.15
 nf=13
@@ -135,12 +112,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1020 0 0 {name=l29 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 20 1050 0 1 {name=l30 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1020 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {60 ps rise into the switch gates} 70 1010 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1190 0 0 {name=M8
+T {60 ps rise into the switch gates} 740 -90 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 100 0 0 {name=M8
 W=22
 L=0.15
 nf=4
@@ -153,8 +126,68 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1190 0 0 {name=l33 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 20 1160 0 1 {name=l34 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 20 1220 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1190 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {55 ps fall into the switch gates} 70 1180 0 0 0.16 0.16 {}
+T {55 ps fall into the switch gates} 740 180 0 0 0.16 0.16 {}
+C {devices/lab_wire.sym} 120 50 0 0 {name=l1 sig_type=std_logic lab=a}
+C {devices/lab_wire.sym} 380 50 0 0 {name=l2 sig_type=std_logic lab=b}
+C {devices/lab_wire.sym} 640 50 0 0 {name=l3 sig_type=std_logic lab=c}
+N -20 0 -20 50 {lab=in}
+N -20 50 -20 100 {lab=in}
+N 20 30 20 50 {lab=a}
+N 20 50 20 70 {lab=a}
+N 20 -60 20 -30 {lab=vdd}
+N 20 0 120 0 {lab=vdd}
+N 120 -60 120 0 {lab=vdd}
+N 20 130 20 160 {lab=vss}
+N 20 100 130 100 {lab=vss}
+N 130 100 130 160 {lab=vss}
+N 240 0 240 50 {lab=a}
+N 240 50 240 100 {lab=a}
+N 280 30 280 50 {lab=b}
+N 280 50 280 70 {lab=b}
+N 280 -60 280 -30 {lab=vdd}
+N 280 0 380 0 {lab=vdd}
+N 380 -60 380 0 {lab=vdd}
+N 280 130 280 160 {lab=vss}
+N 280 100 380 100 {lab=vss}
+N 380 100 380 160 {lab=vss}
+N 500 0 500 50 {lab=b}
+N 500 50 500 100 {lab=b}
+N 540 30 540 50 {lab=c}
+N 540 50 540 70 {lab=c}
+N 540 -60 540 -30 {lab=vdd}
+N 540 0 640 0 {lab=vdd}
+N 640 -60 640 0 {lab=vdd}
+N 540 130 540 160 {lab=vss}
+N 540 100 630 100 {lab=vss}
+N 630 100 630 160 {lab=vss}
+N 760 0 760 50 {lab=c}
+N 760 50 760 100 {lab=c}
+N 800 30 800 50 {lab=out}
+N 800 50 800 70 {lab=out}
+N 800 -60 800 -30 {lab=vdd}
+N 800 0 900 0 {lab=vdd}
+N 900 -60 900 0 {lab=vdd}
+N 800 130 800 160 {lab=vss}
+N 800 100 900 100 {lab=vss}
+N 900 100 900 160 {lab=vss}
+N -120 50 -20 50 {lab=in}
+N 20 50 240 50 {lab=a}
+N 280 50 500 50 {lab=b}
+N 540 50 760 50 {lab=c}
+N 800 50 960 50 {lab=out}
+N -120 -60 20 -60 {lab=vdd}
+N 20 -60 120 -60 {lab=vdd}
+N 120 -60 280 -60 {lab=vdd}
+N 280 -60 380 -60 {lab=vdd}
+N 380 -60 540 -60 {lab=vdd}
+N 540 -60 640 -60 {lab=vdd}
+N 640 -60 800 -60 {lab=vdd}
+N 800 -60 900 -60 {lab=vdd}
+N -120 160 20 160 {lab=vss}
+N 20 160 130 160 {lab=vss}
+N 130 160 280 160 {lab=vss}
+N 280 160 380 160 {lab=vss}
+N 380 160 540 160 {lab=vss}
+N 540 160 630 160 {lab=vss}
+N 630 160 800 160 {lab=vss}
+N 800 160 900 160 {lab=vss}

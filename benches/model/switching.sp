@@ -1,0 +1,54 @@
+Ankaline model block run: switch conductance over one clock period
+* ============================================================================
+* switching.sp
+* Conductance of a shunt and a two-port switch against time
+* ============================================================================
+
+.include {header}
+.include {cells}
+
+* ---------------------------------------------------------------- clock and phases
+* 800 MHz bench clock through 50 ohm, as in the filter bench
+vvdd vdd     0 {vdd}
+vrun run     0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
+rclk clk_src clk_in 50
+
+xclkgen clk_in run ph0 ph1 ph2 ph3 vdd 0 clkgen
+cw_ph0 ph0 0 60f
+cw_ph1 ph1 0 60f
+cw_ph2 ph2 0 60f
+cw_ph3 ph3 0 60f
+xdelay0 ph0 pd0 vdd 0 phase_delay
+xdelay1 ph1 pd1 vdd 0 phase_delay
+xdelay2 ph2 pd2 vdd 0 phase_delay
+xdelay3 ph3 pd3 vdd 0 phase_delay
+cw_pd0 pd0 0 60f
+cw_pd1 pd1 0 60f
+cw_pd2 pd2 0 60f
+cw_pd3 pd3 0 60f
+
+* ---------------------------------------------------------------- sections
+* Every section node is held at 0 V. Paths 0 and 2 are held at +probe and
+* -probe: half a period apart, their currents differ by twice the switch
+* current while the gate-edge currents, equal in both, cancel.
+.param probe = 30m
+.csparam probe_v = {probe}
+xshunt_in  0 ph0 ph1 ph2 ph3 vdd 0 shunt_section
+xtwoport   0 0 pd0 pd1 pd2 pd3 vdd 0 twoport
+xshunt_out 0 ph0 ph1 ph2 ph3 vdd 0 shunt_section
+vshunt_plus  xshunt_in.path0 0 {probe}
+vshunt_minus xshunt_in.path2 0 {-probe}
+vtwo_plus    xtwoport.path0  0 {probe}
+vtwo_minus   xtwoport.path2  0 {-probe}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vshunt_plus) i(vshunt_minus) i(vtwo_plus) i(vtwo_minus)
+tran 5p 15n 10n 5p
+wrdata switching.txt i(vshunt_plus) i(vshunt_minus) i(vtwo_plus) i(vtwo_minus)
+echo "probe_v $&probe_v" > switching_probe.txt
+.endc
+.end

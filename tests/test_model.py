@@ -1,0 +1,253 @@
+# ============================================================================
+# test_model.py
+# Real-number model and its block-run readers
+# ============================================================================
+
+import math
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ankaline_meas import model
+from ankaline_meas.model import MeasurementError
+from test_npath import FIRST_CUT, loss_db, transient_s21
+
+ROOT = Path(__file__).resolve().parents[1]
+SINC_LOSS_DB = -40 * math.log10(math.sin(math.pi / 4) / (math.pi / 4))
+
+
+# ---------------------------------------------------------------- ideal parameter files
+def pulse(period, start, width, conductance):
+    """Segments of one switch closed for width from start, within one period."""
+    start %= period
+    stop = start + width
+    if stop <= period:
+        pieces = [(0.0, start, 0.0), (start, width, conductance), (stop, period - stop, 0.0)]
+    else:
+        pieces = [(0.0, stop - period, conductance), (stop - period, period - width, 0.0),
+                  (start, period - start, conductance)]
+    return [piece for piece in pieces if piece[1] > 0]
+
+
+def ideal_parameters(paths=4, width=0.625e-9, ron1=1e-6, ron2=1e-6, delay=0.0, harmonics=6,
+                     ladder=FIRST_CUT):
+    period = 1 / ladder.f0
+    lines = [f"paths {paths}", f"harmonics {harmonics}", f"f0_hz {ladder.f0}",
+             f"source_ohms {ladder.r0}", f"coil {ladder.rcoil} {ladder.lt}",
+             f"node 2 {1 / ladder.rbias} 0", f"node 3 {1 / ladder.rbias} 0",
+             "preamp_calibration 0 0", "preamp_run 0 0",
+             f"path_shunt {ladder.c1}", f"path_twoport {ladder.c2}", "pilot_v 0.1125"]
+    lines += [f"bank {code} 0 {ladder.ct} 0 0 0 0" for code in range(32)]
+    for name, start, ohms in (("switch_shunt", 0.0, ron1), ("switch_twoport", delay, ron2)):
+        pieces = pulse(period, start, width, 1 / ohms)
+        lines.append(f"{name} {len(pieces)}")
+        lines += [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in pieces]
+    return "\n".join(lines) + "\n"
+
+
+def run_unit(folder, text, offset_hz=0.0):
+    (folder / "unit.params").write_text(text)
+    binary = folder / "unit.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "ankaline_model.sv"),
+                    str(ROOT / "tests" / "model_unit.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), "+model=unit.params", f"+offset={offset_hz}"],
+                            cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = model.printed_figures(result.stdout)
+    assert "FATAL" not in result.stdout
+    return figures
+
+
+# ---------------------------------------------------------------- model
+def test_ideal_four_paths_lose_sinc_squared(tmp_path):
+    figures = run_unit(tmp_path, ideal_parameters())
+    assert SINC_LOSS_DB == pytest.approx(1.8242, abs=1e-4)
+    assert figures["shunt_section_loss_db"] == pytest.approx(SINC_LOSS_DB, abs=0.01)
+
+
+def test_sixty_four_paths_lose_almost_nothing(tmp_path):
+    figures = run_unit(tmp_path, ideal_parameters(paths=64, width=2.5e-9 / 64, harmonics=2))
+    assert 0 < figures["shunt_section_loss_db"] < 0.05
+    assert 0 < figures["twoport_section_loss_db"] < 0.05
+
+
+@pytest.mark.parametrize("ohms", [2.0, 5.0])
+def test_switch_resistance_against_the_tank_equivalent(tmp_path, ohms):
+    # At f0 the tank is open, so the section is the switch in series with
+    # the harmonic shunt (R0/2 + Ron) / (1/sinc^2 - 1) across the 25 ohm node.
+    fold = 1 / (math.sin(math.pi / 4) / (math.pi / 4)) ** 2 - 1
+    shunt = ohms + (25.0 + ohms) / fold
+    expected = -20 * math.log10(2 * shunt / (2 * shunt + 50.0))
+    figures = run_unit(tmp_path, ideal_parameters(ron1=ohms))
+    assert figures["shunt_section_loss_db"] == pytest.approx(expected, abs=0.02)
+    assert figures["shunt_section_loss_db"] < SINC_LOSS_DB - 0.1
+
+
+@pytest.mark.parametrize("delay", [0.0, 312e-12], ids=["same_instants", "twoport_312ps"])
+def test_ladder_against_ideal_switch_transient(tmp_path, delay):
+    ladder = replace(FIRST_CUT, delay=delay)
+    measured, hertz = transient_s21(tmp_path, ladder)
+    text = ideal_parameters(width=ladder.width, ron1=ladder.ron_oneport, ron2=ladder.ron_twoport,
+                            delay=delay, ladder=ladder)
+    figures = run_unit(tmp_path, text, hertz - ladder.f0)
+    assert figures["ladder_loss_db"] == pytest.approx(loss_db(measured), abs=0.3)
+
+
+def test_model_refuses_a_file_without_switches(tmp_path):
+    text = "\n".join(line for line in ideal_parameters().splitlines()
+                     if not line.startswith("switch_twoport"))
+    (tmp_path / "unit.params").write_text(text.split("switch_shunt")[0])
+    binary = tmp_path / "unit.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "ankaline_model.sv"),
+                    str(ROOT / "tests" / "model_unit.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), "+model=unit.params"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 or "FATAL" in result.stdout
+    assert "lacks a switch waveform" in result.stdout + result.stderr
+
+
+# ---------------------------------------------------------------- switch waveforms
+def test_conductance_cancels_the_gate_edge_current():
+    period = model.PERIOD
+    time = np.linspace(0, 2 * period, 4001)
+    closed = ((time % period) > 0.5e-9) & ((time % period) < 1.0e-9)
+    kick = 1e-3 * np.exp(-((time % period - 0.5e-9) / 20e-12) ** 2)
+    # path 0 at +probe, path 2 at -probe half a period later; both see the same kick
+    probe = 0.03
+    plus = -0.2 * closed * probe + kick
+    shifted = ((time - period / 2) % period > 0.5e-9) & ((time - period / 2) % period < 1.0e-9)
+    minus = 0.2 * shifted * probe + 1e-3 * np.exp(-(((time - period / 2) % period - 0.5e-9) / 20e-12) ** 2)
+    values = model.conductance(time, plus, minus, probe)
+    grid = np.arange(len(values)) * model.GRID
+    assert values[(grid > 0.6e-9) & (grid < 0.9e-9)] == pytest.approx(0.2, abs=1e-3)
+    assert np.max(values[(grid > 1.1e-9)]) < 1e-3
+
+
+def test_conductance_needs_a_period_and_a_half():
+    time = np.linspace(0, model.PERIOD, 100)
+    with pytest.raises(MeasurementError, match="shorter"):
+        model.conductance(time, time, time, 0.03)
+
+
+def test_segments_of_a_pulse():
+    values = np.zeros(1000)
+    values[200:400] = 0.1
+    pieces = model.segments(values)
+    closed = [piece for piece in pieces if piece[2] > 0]
+    assert len(closed) == 1
+    assert closed[0][0] == pytest.approx(200 * model.GRID)
+    assert closed[0][1] == pytest.approx(200 * model.GRID)
+    assert sum(piece[1] for piece in pieces) == pytest.approx(1000 * model.GRID)
+
+
+def test_segments_of_an_open_switch_fail():
+    with pytest.raises(MeasurementError, match="never conducts"):
+        model.segments(np.zeros(10))
+
+
+def test_series_rc_of_known_branch():
+    omega = 2 * math.pi * model.F0
+    admittance = 1 / (4.0 + 1 / (1j * omega * 90e-12))
+    resistance, capacitance = model.series_rc(admittance)
+    assert resistance == pytest.approx(4.0)
+    assert capacitance == pytest.approx(90e-12)
+    with pytest.raises(MeasurementError, match="not capacitive"):
+        model.series_rc(1 / (4.0 + 1j * omega * 40e-9))
+
+
+# ---------------------------------------------------------------- readers
+def test_admittances_missing_entry(tmp_path):
+    path = tmp_path / "admittances.txt"
+    path.write_text("element real imag\ncoil 1 2\n")
+    with pytest.raises(MeasurementError, match="lacks"):
+        model.read_admittances(path)
+
+
+def test_bank_table_garbled(tmp_path):
+    path = tmp_path / "bank.txt"
+    path.write_text("code y11r\n0 1 2 x 4 5 6\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        model.read_table(path, 7)
+    with pytest.raises(MeasurementError, match="missing"):
+        model.read_table(tmp_path / "none.txt", 7)
+
+
+def test_printed_figures():
+    assert model.printed_figures("x\ntrim_loss_gap_db = 0.25\nnotch_code = 11\n") == \
+        {"trim_loss_gap_db": 0.25, "notch_code": 11.0}
+
+
+# ---------------------------------------------------------------- front end
+def test_decisions_in_both_orders():
+    amplitudes = [30e-3, 20e-3]
+    right = [(0, 1, (0.40, 0.35), (True, False)), (1, 0, (0.35, 0.40), (False, True))]
+    assert model.judge_decisions(right, amplitudes) == (4, pytest.approx(0.05))
+    wrong = [(0, 1, (0.40, 0.35), (False, True)), (1, 0, (0.35, 0.40), (False, True))]
+    assert model.judge_decisions(wrong, amplitudes)[0] == 2
+    unresolved = [(0, 1, (0.40, 0.39), (None, False)), (1, 0, (0.39, 0.40), (False, None))]
+    assert model.judge_decisions(unresolved, amplitudes) == (2, pytest.approx(0.01))
+
+
+def ramp_file(path, offset, hysteresis=0.0, supply=1.8):
+    period, span = 40e-9, 8e-3
+    stop = 80 * period
+    time = np.arange(0, stop, 0.5e-9)
+    diff = np.where(time < stop / 2, -span + 2 * span * time / (stop / 2),
+                    span - 2 * span * (time - stop / 2) / (stop / 2))
+    out = np.zeros_like(time)
+    state = 0.0
+    edges = np.arange(10e-9, stop, period)
+    for edge in edges:
+        level = np.interp(edge, time, diff)
+        trip = offset + (hysteresis / 2 if state == 0 else -hysteresis / 2)
+        state = supply if level > trip else 0.0
+        out[(time >= edge) & (time < edge + period)] = state
+    np.savetxt(path, np.column_stack([time, out, diff]), header="time v(out) v(diff)", comments="")
+
+
+@pytest.mark.parametrize("offset", [2e-3, -3e-3])
+def test_offset_from_a_ramp(tmp_path, offset):
+    ramp_file(tmp_path / "offset.txt", offset)
+    found, hysteresis = model.offset_figure(tmp_path / "offset.txt", 1.8)
+    assert found == pytest.approx(offset, abs=0.5e-3)
+    # one ramp step a decision, 0.4 mV
+    assert abs(hysteresis) < 1e-3
+
+
+def test_offset_needs_both_flips(tmp_path):
+    ramp_file(tmp_path / "offset.txt", 20e-3)
+    with pytest.raises(MeasurementError, match="did not flip"):
+        model.offset_figure(tmp_path / "offset.txt", 1.8)
+
+
+def test_front_end_plan_holds_each_order():
+    amplitudes = [0.05 - 0.001 * code for code in range(32)]
+    text, reads, decisions, stop = model.front_end_plan(amplitudes, (31, 30), 1.8)
+    assert [code for code, _ in reads] == list(range(31, -1, -1))
+    assert [(first, second) for first, second, _, _ in decisions] == [(31, 30), (30, 31)]
+    for _, _, direct, swapped in decisions:
+        assert direct < swapped < stop
+    assert "venvelope envelope 0 pwl(" in text and ".csparam stop_time" in text
+
+
+# ---------------------------------------------------------------- filter bench and the model
+def test_filter_bench_fails_on_a_broken_model(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    ran = []
+    monkeypatch.setattr(model, "run_deck", lambda name, *args, **kwargs: ran.append(name))
+    monkeypatch.setattr(model, "parameters", lambda *args, **kwargs: "")
+    monkeypatch.setattr(model, "read_table", lambda *args: np.array([[c, 0.02 + abs(c - 11) * 1e-3, 8.0]
+                                                                  for c in range(32)]))
+    monkeypatch.setattr(model, "front_end_figures",
+                        lambda *args: ([(c, 0.3) for c in range(32)],
+                                       [(11, 12, (0.3, 0.31), (False, True))]))
+    monkeypatch.setattr(model, "offset_figure", lambda *args: (0.0, 0.0))
+    monkeypatch.setattr(model, "icarus", lambda folder, arguments, log: "model output cut short\n")
+    assert model.main(["filter"]) == 1
+    assert "filter" not in ran
