@@ -40,33 +40,7 @@ module logic_climb;
     logic [4:0] code;
     logic       run, det_enable, sample_a, sample_b, cmp_clk, swap, busy, done, cmp_out;
 
-    ankaline_model model (
-        .code       (code),
-        .run        (run),
-        .det_enable (det_enable),
-        .sample_a   (sample_a),
-        .sample_b   (sample_b),
-        .cmp_clk    (cmp_clk),
-        .swap       (swap),
-        .cmp_out    (cmp_out)
-    );
-
-    ankaline_cal calibration (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
-        .start_code (start_code),
-        .cmp_out    (cmp_out),
-        .code       (code),
-        .run        (run),
-        .det_enable (det_enable),
-        .sample_a   (sample_a),
-        .sample_b   (sample_b),
-        .cmp_clk    (cmp_clk),
-        .swap       (swap),
-        .busy       (busy),
-        .done       (done)
-    );
+    model_loop loop (.*);
 
     always #20 clk = ~clk;
 
@@ -121,15 +95,15 @@ module logic_climb;
 
         for (c = 0; c < CODES; c++) begin
             case (variant)
-                PLAIN:    model.level[c] = nominal_level[c];
-                CLIPPED:  model.level[c] = clipped_level[c];
-                default:  model.level[c] = clipped_level[TOP_CODE - c];
+                PLAIN:    loop.model.level[c] = nominal_level[c];
+                CLIPPED:  loop.model.level[c] = clipped_level[c];
+                default:  loop.model.level[c] = clipped_level[TOP_CODE - c];
             endcase
-            loss[c] = variant == MIRRORED ? model.loss_db[TOP_CODE - c] : model.loss_db[c];
+            loss[c] = variant == MIRRORED ? loop.model.loss_db[TOP_CODE - c] : loop.model.loss_db[c];
         end
-        notch  = variant == MIRRORED ? TOP_CODE - model.notch_code : model.notch_code;
+        notch  = variant == MIRRORED ? TOP_CODE - loop.model.notch_code : loop.model.notch_code;
         target = clamp_code(notch + trim_offset);
-        model.level_now = model.level[code];
+        loop.model.level_now = loop.model.level[code];
     endtask
 
     // The detector table is clipped at the level of the lower of the two
@@ -138,19 +112,19 @@ module logic_climb;
         int  i, c;
         real ceiling, low, high;
 
-        low     = nominal_level[clamp_code(model.notch_code - CLIP_CODES)];
-        high    = nominal_level[clamp_code(model.notch_code + CLIP_CODES)];
+        low     = nominal_level[clamp_code(loop.model.notch_code - CLIP_CODES)];
+        high    = nominal_level[clamp_code(loop.model.notch_code + CLIP_CODES)];
         ceiling = low < high ? low : high;
 
-        for (i = 0; i < model.table_size; i++) begin
-            table_copy[i] = model.table_level[i];
-            if (model.table_level[i] > ceiling)
-                model.table_level[i] = ceiling;
+        for (i = 0; i < loop.model.table_size; i++) begin
+            table_copy[i] = loop.model.table_level[i];
+            if (loop.model.table_level[i] > ceiling)
+                loop.model.table_level[i] = ceiling;
         end
         for (c = 0; c < CODES; c++)
-            clipped_level[c] = model.detector(model.amplitude[c]);
-        for (i = 0; i < model.table_size; i++)
-            model.table_level[i] = table_copy[i];
+            clipped_level[c] = loop.model.detector(loop.model.amplitude[c]);
+        for (i = 0; i < loop.model.table_size; i++)
+            loop.model.table_level[i] = table_copy[i];
     endtask
 
     // ------------------------------------------------------------ one climb
@@ -274,7 +248,7 @@ module logic_climb;
     initial begin
         if (!$value$plusargs("cases=%s", folder))
             $fatal(1, "logic_climb: no +cases=FOLDER");
-        trim_offset = int'(calibration.TRIM_OFFSET);
+        trim_offset = int'(loop.calibration.TRIM_OFFSET);
 
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
@@ -293,10 +267,10 @@ module logic_climb;
                 $fatal(1, "logic_climb: cannot open %s", path);
             $fclose(fd);
 
-            model.load(path);
-            model.characterise();
+            loop.model.load(path);
+            loop.model.characterise();
             for (int c = 0; c < CODES; c++)
-                nominal_level[c] = model.level[c];
+                nominal_level[c] = loop.model.level[c];
             clip_table();
 
             corner_climbs    = 0;
@@ -305,7 +279,7 @@ module logic_climb;
             for (variant = 0; variant < VARIANTS; variant++) begin
                 apply_variant(variant);
                 for (offset_index = 0; offset_index < OFFSETS; offset_index++) begin
-                    model.comparator_offset = offsets[offset_index];
+                    loop.model.comparator_offset = offsets[offset_index];
                     for (from = 0; from < CODES; from++) begin
                         context_name = $sformatf("%s %s, offset %+.1f mV, start %0d",
                                                  corner_names[corner], variant_names[variant],
@@ -337,11 +311,11 @@ module logic_climb;
             end
             climbs += corner_climbs;
             $display("logic_climb: %s, notch %0d, %0d climbs, %0d ties, %0d end-code climbs through ties",
-                     corner_names[corner], model.notch_code, corner_climbs, corner_ties, end_code_ties);
+                     corner_names[corner], loop.model.notch_code, corner_climbs, corner_ties, end_code_ties);
 
             if (corner == 0) begin
                 apply_variant(PLAIN);
-                model.comparator_offset = 0.0;
+                loop.model.comparator_offset = 0.0;
                 reset_mid_climb(1'b0, 27);
                 reset_mid_climb(1'b1, 5);
                 climbs += 2;

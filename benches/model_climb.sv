@@ -25,33 +25,7 @@ module model_climb;
     logic [4:0] code;
     logic       run, det_enable, sample_a, sample_b, cmp_clk, swap, busy, done, cmp_out;
 
-    ankaline_model model (
-        .code       (code),
-        .run        (run),
-        .det_enable (det_enable),
-        .sample_a   (sample_a),
-        .sample_b   (sample_b),
-        .cmp_clk    (cmp_clk),
-        .swap       (swap),
-        .cmp_out    (cmp_out)
-    );
-
-    ankaline_cal calibration (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
-        .start_code (start_code),
-        .cmp_out    (cmp_out),
-        .code       (code),
-        .run        (run),
-        .det_enable (det_enable),
-        .sample_a   (sample_a),
-        .sample_b   (sample_b),
-        .cmp_clk    (cmp_clk),
-        .swap       (swap),
-        .busy       (busy),
-        .done       (done)
-    );
+    model_loop loop (.*);
 
     always #20 clk = ~clk;
 
@@ -86,8 +60,8 @@ module model_climb;
     initial begin
         if (!$value$plusargs("model=%s", path))
             $fatal(1, "model_climb: no +model=FILE");
-        model.load(path);
-        model.characterise();
+        loop.model.load(path);
+        loop.model.characterise();
 
         // notch sweep only, for the front-end block run
         if ($value$plusargs("amplitudes=%s", amplitudes)) begin
@@ -96,7 +70,7 @@ module model_climb;
                 $fatal(1, "model_climb: cannot write %s", amplitudes);
             $fdisplay(fd, "code amplitude_v loss_db");
             for (c = 0; c < CODES; c++)
-                $fdisplay(fd, "%0d %.6e %.6f", c, model.amplitude[c], model.loss_db[c]);
+                $fdisplay(fd, "%0d %.6e %.6f", c, loop.model.amplitude[c], loop.model.loss_db[c]);
             $fclose(fd);
             $finish;
         end
@@ -108,9 +82,9 @@ module model_climb;
             climb(RESET_CODE, trimmed);
             if (trimmed < 0)
                 $fatal(1, "model_climb: the climb from code %0d did not finish", RESET_CODE);
-            $display("notch_code = %0d", model.notch_code);
+            $display("notch_code = %0d", loop.model.notch_code);
             $display("trimmed_code = %0d", trimmed);
-            $display("trimmed_loss_db = %.4f", model.loss_db[trimmed]);
+            $display("trimmed_loss_db = %.4f", loop.model.loss_db[trimmed]);
             $finish;
         end
 
@@ -119,20 +93,20 @@ module model_climb;
             rejection[c] = 1e9;
             match[c]     = -1e9;
         end
-        model.sections(-STOP_BAND_HZ);
+        loop.model.sections(-STOP_BAND_HZ);
         for (c = 0; c < CODES; c++)
-            rejection[c] = model.loss_at(c, -STOP_BAND_HZ) - model.loss_db[c];
-        model.sections(STOP_BAND_HZ);
+            rejection[c] = loop.model.loss_at(c, -STOP_BAND_HZ) - loop.model.loss_db[c];
+        loop.model.sections(STOP_BAND_HZ);
         for (c = 0; c < CODES; c++) begin
-            below = model.loss_at(c, STOP_BAND_HZ) - model.loss_db[c];
+            below = loop.model.loss_at(c, STOP_BAND_HZ) - loop.model.loss_db[c];
             if (below < rejection[c])
                 rejection[c] = below;
         end
         foreach (in_band[i]) begin
             offset = in_band[i];
-            model.sections(offset);
+            loop.model.sections(offset);
             for (c = 0; c < CODES; c++) begin
-                above = model.s11_at(c, offset);
+                above = loop.model.s11_at(c, offset);
                 if (above > match[c])
                     match[c] = above;
             end
@@ -141,7 +115,7 @@ module model_climb;
         best = -1;
         for (c = 0; c < CODES; c++)
             if (rejection[c] >= REJECTION_DB && match[c] <= MATCH_DB)
-                if (best < 0 || model.loss_db[c] < model.loss_db[best])
+                if (best < 0 || loop.model.loss_db[c] < loop.model.loss_db[best])
                     best = c;
         if (best < 0)
             $fatal(1, "model_climb: no code meets the rejection and match rows");
@@ -152,7 +126,7 @@ module model_climb;
         unfinished = 0;
         worst_gap  = 0.0;
         worst_miss = 0;
-        target     = model.notch_code + int'(calibration.TRIM_OFFSET);
+        target     = loop.model.notch_code + int'(loop.calibration.TRIM_OFFSET);
         target     = target < 0 ? 0 : target > CODES - 1 ? CODES - 1 : target;
         for (c = 0; c < CODES; c++) begin
             climb(c, ended);
@@ -161,7 +135,7 @@ module model_climb;
                 unfinished++;
                 $display("model_climb: the climb from code %0d did not finish", c);
             end else begin
-                gap = model.loss_db[ended] - model.loss_db[best];
+                gap = loop.model.loss_db[ended] - loop.model.loss_db[best];
                 if (gap > worst_gap)
                     worst_gap = gap;
                 if ((ended > target ? ended - target : target - ended) > worst_miss)
@@ -170,24 +144,24 @@ module model_climb;
         end
         climb(RESET_CODE, trimmed);
 
-        $display("notch_code = %0d", model.notch_code);
+        $display("notch_code = %0d", loop.model.notch_code);
         $display("best_code = %0d", best);
         $display("trimmed_code = %0d", trimmed);
-        $display("best_loss_db = %.4f", model.loss_db[best]);
+        $display("best_loss_db = %.4f", loop.model.loss_db[best]);
         if (trimmed >= 0) begin
-            $display("trimmed_loss_db = %.4f", model.loss_db[trimmed]);
+            $display("trimmed_loss_db = %.4f", loop.model.loss_db[trimmed]);
             $display("trimmed_rejection_db = %.4f", rejection[trimmed]);
             $display("trimmed_s11_db = %.4f", match[trimmed]);
-            $display("oob_iip3_50_dbm = %.4f", model.oob_iip3_dbm(trimmed, 50e6));
-            $display("oob_iip3_100_dbm = %.4f", model.oob_iip3_dbm(trimmed, 100e6));
+            $display("oob_iip3_50_dbm = %.4f", loop.model.oob_iip3_dbm(trimmed, 50e6));
+            $display("oob_iip3_100_dbm = %.4f", loop.model.oob_iip3_dbm(trimmed, 100e6));
         end
         $display("trim_loss_gap_db = %.4f", worst_gap);
         $display("climb_code_error = %0d", worst_miss);
         $display("unfinished_climbs = %0d", unfinished);
         for (c = 0; c < CODES; c++)
             $display("code %0d: loss %.4f dB, rejection %.2f dB, s11 %.2f dB, amplitude %.3f mV, level %.4f V, climb ends on %0d",
-                     c, model.loss_db[c], rejection[c], match[c], 1e3 * model.amplitude[c],
-                     model.level[c], final_code[c]);
+                     c, loop.model.loss_db[c], rejection[c], match[c], 1e3 * loop.model.amplitude[c],
+                     loop.model.level[c], final_code[c]);
         if (unfinished > 0 || trimmed < 0)
             $fatal(1, "model_climb: %0d climbs did not finish", unfinished + (trimmed < 0));
         $finish;

@@ -20,24 +20,24 @@ Ankaline climb from three codes above the notch, then the multitone
 
 * ---------------------------------------------------------------- settings
 * The notch at typical is code 11 (calibrate bench sweep).
-.param vdd        = 1.8
+.param   vdd        = 1.8
 .csparam start_code = 14
-.csparam settle   = 1.3u
+.csparam settle     = 1.3u
 
 * -15 dBm available from 50 ohm is 112.5 mV peak open circuit.
-.param pilot_dbm  = -15
-.param pilot      = {2*sqrt(2*50*pow(10, (pilot_dbm - 30)/10))}
+.param   pilot_dbm  = -15
+.param   pilot      = {2*sqrt(2*50*pow(10, (pilot_dbm - 30)/10))}
 
 * The whole run takes the filter bench's 40 ps step limit, so the pilot is
 * pulled through the inverse trapezoidal map for 40 ps, not 125 ps as in
 * the calibrate bench. time_step must equal the step limit of the tran line.
-.param time_step  = 40p
-.param pi         = {4*atan(1)}
-.param pilot_hz   = {atan(pi*400e6*time_step)/(pi*time_step)}
+.param   time_step  = 40p
+.param   pi         = {4*atan(1)}
+.param   pilot_hz   = {atan(pi*400e6*time_step)/(pi*time_step)}
 
 * 20 mV peak open circuit is -30 dBm for each comb tone, 63.2 mV is -20 dBm.
-.param amp        = 20m
-.param amp_stop   = 63.2m
+.param   amp        = 20m
+.param   amp_stop   = 63.2m
 
 * ---------------------------------------------------------------- supply and clocks
 * The 800 MHz clock runs from the start and reaches clk_in through a gate
@@ -127,9 +127,12 @@ stop when time = $&finish
 resume
 
 * results
+* Steps shorter than 10 fs follow some clock edges, so wrdata writes 12
+* digits instead of 8 to keep the time column increasing.
 let supply_power = -v(vdd)*vvdd#branch
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata recovery.txt v(src) v(rf_in) v(rf_out) supply_power v(run) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 let time_points = length(time)
 echo "start_code = $&start_code"

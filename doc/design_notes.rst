@@ -1008,12 +1008,12 @@ extracted, the rest schematic):
        shunt loads on either side), the coil, each section's node admittance
        with every path open, the path capacitance from the admittance with
        path 0 closed, the preamplifier's input admittance enabled and
-       disabled, and each switch's current against node voltage (DC)
+       disabled, each switch's DC current against node voltage, and each
+       switch's conductance against its gate voltage (DC, 30 mV across it)
    * - switching.sp
-     - Each switch's conductance over one period, from clkgen, the two-port
-       delays and the drivers as built, with paths 0 and 2 held at +30 and
-       -30 mV: the difference of their currents half a period apart is
-       twice the switch current, and the gate-edge currents cancel
+     - Each section's path 0 gate voltage over one period, from clkgen, the
+       two-port delays and the drivers as built, which the gate curve turns
+       into conductance against time
    * - front_end.sp
      - Preamplifier, detector and comparator together: the held level at
        each of the 32 codes' pilot amplitudes (the detector transfer), and
@@ -1054,6 +1054,19 @@ filter --corner tt``), and 6.81 dB, 32.2 dB of rejection and -8.4 dB of
 S11 at code 5, where a forced-code run of the filter gave 6.90 dB,
 15.4 MHz, 32.0 dB and -9.3 dB. The figures at every corner are in the
 README.
+
+Two earlier versions took the conductance from the current of a path
+held at a small voltage in the transient: first paths 0 and 2 at +30 and
+-30 mV in one run, read half a period apart, then path 0 at +30 and
+-30 mV in two runs. Neither cancelled the gate-edge currents exactly (the
+drawn paths differ, and the two runs took different time steps), and the
+residue, up to 0.7 mS where the switch is open, acted as an overlap
+between paths. At ff_cold it moved the model's loss at code 14 between
+8.93 and 9.55 dB with the open threshold, and between runs (scratch runs
+of the model on the same block-run files). The gate curve has no such
+residue: from the same decks at typical and ff_cold the model gave
+7.86 dB at code 11 and 8.85 dB at code 14, against 8.01 and 8.68 dB for
+the transistor filter in CI of commit 5876963.
 
 The model leaves out the capacitance between paths and from paths to the
 substrate in the drawn core, a spread between the four paths (one path's
@@ -1149,3 +1162,20 @@ With it every corner fires correctly; the held difference is smallest at
 ss_cold, 4.4 mV, where the notch lies near the middle between codes 8 and
 9 (pilot amplitudes 16.9 and 16.4 mV), and the nominal comparator offset
 is 0 mV within the ramp's 0.4 mV step.
+
+25. Calibration followed by the filter
+======================================
+
+``make recovery`` runs one transient at typical on the schematics (the
+two-port core as its schematic, plain ngspice with the kit's tt section,
+27 C, 1.8 V): the logic in d_cosim climbs from code 14 with the -15 dBm
+pilot and the clock held low, and when it raises run the source hands over
+to the filter bench's multitone and the 800 MHz clock starts. The climb
+read 14, 15, 14, 13, 12, 11, 10, 11 and ended on code 11, the notch, with
+run rising at 1.970 µs. Over the 1 µs window from 0.25 µs after that the
+filter gave 8.08 dB of loss, 11.13 MHz of bandwidth centred at
+401.27 MHz, 34.1 dB of rejection, -13.0 dB of S11 and 9.17 mW, every drift
+figure within 0.02 dB or 0.01 MHz, in 13.5 minutes of one core. The
+wrdata file needs twelve digits here, because ngspice takes steps under
+10 fs once the clock starts and eight digits printed two of them as one
+instant.

@@ -307,7 +307,7 @@ module ankaline_model (
     real volt_r[NODES], volt_i[NODES];
 
     function automatic void ladder(input int bank_code, input real offset, input bit switched,
-                                   input bit calibration);
+                                   input bit calibration, input int driven = RF_IN);
         int  node, k, kk, h, size, row, col, p, q, nodes_of[2];
         real w, zr, zi, yr, yi, den;
         h    = switched ? 2 * harmonics_k + 1 : 1;
@@ -380,7 +380,7 @@ module ankaline_model (
                         end
         end
 
-        rhs_r[RF_IN * h + (switched ? harmonics_k : 0)] = 1.0 / source_ohms;
+        rhs_r[driven * h + (switched ? harmonics_k : 0)] = 1.0 / source_ohms;
         eliminate(size);
         for (node = 0; node < NODES; node++) begin
             volt_r[node] = rhs_r[node * h + (switched ? harmonics_k : 0)];
@@ -535,12 +535,17 @@ module ankaline_model (
             far_i[node] = volt_i[node];
         end
 
-        // in-band transfer from a current at each node to rf_out, by reciprocity
+        // in-band transfer from a current at each switched node to rf_out
         sections(0.0);
         ladder(bank_code, 0.0, 1'b1, 1'b0);
         through = $sqrt(volt_r[RF_OUT] ** 2 + volt_i[RF_OUT] ** 2);
-        for (node = 0; node < NODES; node++)
-            reach[node] = source_ohms * $sqrt(volt_r[node] ** 2 + volt_i[node] ** 2);
+        for (node = 0; node < NODES; node++) begin
+            reach[node] = 0.0;
+            if (node != T1 && node != T2) begin
+                ladder(bank_code, 0.0, 1'b1, 1'b0, node);
+                reach[node] = source_ohms * $sqrt(volt_r[RF_OUT] ** 2 + volt_i[RF_OUT] ** 2);
+            end
+        end
 
         a3[RF_IN]  = cubic_term(SHUNT);
         a3[RF_OUT] = cubic_term(SHUNT);

@@ -110,26 +110,37 @@ def test_model_refuses_a_file_without_switches(tmp_path):
 
 
 # ---------------------------------------------------------------- switch waveforms
-def test_conductance_cancels_the_gate_edge_current():
+def test_conductance_follows_the_gate_through_the_curve():
     period = model.PERIOD
     time = np.linspace(0, 2 * period, 4001)
-    closed = ((time % period) > 0.5e-9) & ((time % period) < 1.0e-9)
-    kick = 1e-3 * np.exp(-((time % period - 0.5e-9) / 20e-12) ** 2)
-    # path 0 at +probe, path 2 at -probe half a period later; both see the same kick
-    probe = 0.03
-    plus = -0.2 * closed * probe + kick
-    shifted = ((time - period / 2) % period > 0.5e-9) & ((time - period / 2) % period < 1.0e-9)
-    minus = 0.2 * shifted * probe + 1e-3 * np.exp(-(((time - period / 2) % period - 0.5e-9) / 20e-12) ** 2)
-    values = model.conductance(time, plus, minus, probe)
+    gate = np.where((time % period > 0.5e-9) & (time % period < 1.0e-9), 1.8, 0.0)
+    volts = np.array([-0.2, 0.0, 0.4, 0.9, 1.8, 2.0])
+    siemens = np.array([0.0, 0.0, 1e-4, 0.05, 0.2, 0.21])
+    values = model.conductance(time, gate, volts, siemens)
     grid = np.arange(len(values)) * model.GRID
-    assert values[(grid > 0.6e-9) & (grid < 0.9e-9)] == pytest.approx(0.2, abs=1e-3)
-    assert np.max(values[(grid > 1.1e-9)]) < 1e-3
+    assert values[(grid > 0.6e-9) & (grid < 0.9e-9)] == pytest.approx(0.2)
+    assert np.max(values[grid > 1.1e-9]) == 0.0
+    half = model.conductance(time, gate / 2, volts, siemens)
+    assert np.max(half) == pytest.approx(0.05)
 
 
-def test_conductance_needs_a_period_and_a_half():
-    time = np.linspace(0, model.PERIOD, 100)
+def test_conductance_refuses_a_gate_outside_the_curve():
+    time = np.linspace(0, 2 * model.PERIOD, 100)
+    with pytest.raises(MeasurementError, match="outside the curve"):
+        model.conductance(time, np.full(100, 2.5), np.array([0.0, 1.8]), np.array([0.0, 0.2]))
     with pytest.raises(MeasurementError, match="shorter"):
-        model.conductance(time, time, time, 0.03)
+        model.conductance(time[:10], np.zeros(10), np.array([0.0, 1.8]), np.array([0.0, 0.2]))
+
+
+def test_gate_curve_sign_and_share(tmp_path):
+    path = tmp_path / "twoport_gate.txt"
+    path.write_text("v-sweep i(vtwo_probe)\n0 -1e-9\n0.9 -3e-3\n1.8 -6e-3\n")
+    volts, siemens = model.gate_curve(path, 0.03, share=2.0)
+    assert list(volts) == [0.0, 0.9, 1.8]
+    assert siemens == pytest.approx([1.0 / 6e7, 0.05, 0.1])
+    path.write_text("v-sweep i(vtwo_probe)\n0.9 -3e-3\n0 -1e-9\n")
+    with pytest.raises(MeasurementError, match="does not rise"):
+        model.gate_curve(path, 0.03)
 
 
 def test_segments_of_a_pulse():

@@ -10,15 +10,15 @@ cd "$(dirname "$0")/.."
 setup() {
     export DEBIAN_FRONTEND=noninteractive
     local missing=""
-    for command in make patch iverilog vvp; do
+    for command in make patch iverilog vvp tclsh; do
         command -v "$command" >/dev/null || missing="$missing $command"
     done
     if [ -n "$missing" ]; then
         apt-get update -qq
-        apt-get install -y -qq make patch iverilog
+        apt-get install -y -qq make patch iverilog tcl
     fi
     python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
-    for command in ngspice xschem magic signoff; do
+    for command in ngspice xschem magic verilator openroad signoff; do
         command -v "$command" >/dev/null || { echo "missing tool: $command (comes with the EDA image)"; exit 1; }
     done
     mkdir -p "$HOME/.xschem"

@@ -1,7 +1,7 @@
-Ankaline model block runs: bank, coil, sections, preamplifier, switch curves
+Ankaline model block runs: bank, coil, sections and preamplifier
 * ============================================================================
 * ac.sp
-* Small-signal and DC block runs behind the model
+* Small-signal block runs behind the model
 * ============================================================================
 
 .include {header}
@@ -50,16 +50,6 @@ vpre pre_in 0 dc 0 ac 0
 xpre pre_in en pre_out vdd 0 preamp
 xdet pre_out en en en det_a det_b vdd 0 envelope_detector
 xcmp det_a det_b low low cmp_out vdd 0 strongarm
-
-* ---------------------------------------------------------------- switch curves
-* Path 0 closed and its capacitor node held at 0 V, the section node swept.
-vshunt_iv shunt_iv 0 0
-xshunt_iv shunt_iv high low low low vdd 0 shunt_section
-vshunt_path xshunt_iv.path0 0 0
-vtwo_iv two_iv 0 0
-vtwo_iv_b two_iv_b 0 0
-xtwo_iv two_iv two_iv_b high low low low vdd 0 twoport
-vtwo_path xtwo_iv.path0 0 0
 
 .control
 set num_threads=1
@@ -172,10 +162,5 @@ let a = re[7]
 let b = im[7]
 echo "preamp_run $&a $&b" >> admittances.txt
 
-* ---------------------------------------------------------------- switch curves
-dc vshunt_iv -0.4 0.4 0.02
-wrdata shunt_iv.txt i(vshunt_path)
-dc vtwo_iv -0.4 0.4 0.02
-wrdata twoport_iv.txt i(vtwo_path)
 .endc
 .end

@@ -1,7 +1,7 @@
-Ankaline model block run: switch conductance over one clock period
+Ankaline model block run: switch gates over one clock period
 * ============================================================================
 * switching.sp
-* Conductance of a shunt and a two-port switch against time
+* Gate voltage of a shunt and a two-port switch against time
 * ============================================================================
 
 .include {header}
@@ -29,26 +29,18 @@ cw_pd2 pd2 0 60f
 cw_pd3 pd3 0 60f
 
 * ---------------------------------------------------------------- sections
-* Every section node is held at 0 V. Paths 0 and 2 are held at +probe and
-* -probe: half a period apart, their currents differ by twice the switch
-* current while the gate-edge currents, equal in both, cancel.
-.param probe = 30m
-.csparam probe_v = {probe}
+* Every section node is held at 0 V. The gate of each section's path 0,
+* with its driver and loads as built, is read over two periods.
 xshunt_in  0 ph0 ph1 ph2 ph3 vdd 0 shunt_section
 xtwoport   0 0 pd0 pd1 pd2 pd3 vdd 0 twoport
 xshunt_out 0 ph0 ph1 ph2 ph3 vdd 0 shunt_section
-vshunt_plus  xshunt_in.path0 0 {probe}
-vshunt_minus xshunt_in.path2 0 {-probe}
-vtwo_plus    xtwoport.path0  0 {probe}
-vtwo_minus   xtwoport.path2  0 {-probe}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vshunt_plus) i(vshunt_minus) i(vtwo_plus) i(vtwo_minus)
+save v(xshunt_in.gate0) v(xtwoport.gate0)
 tran 5p 15n 10n 5p
-wrdata switching.txt i(vshunt_plus) i(vshunt_minus) i(vtwo_plus) i(vtwo_minus)
-echo "probe_v $&probe_v" > switching_probe.txt
+wrdata switching.txt v(xshunt_in.gate0) v(xtwoport.gate0)
 .endc
 .end

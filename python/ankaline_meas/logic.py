@@ -24,7 +24,8 @@ CASES = ROOT / "tests" / "cases"
 # exactly once, as name = integer.
 TESTBENCHES = {
     "logic_reset": ([ROOT / "benches" / "logic_reset.sv"], ("reset_unknowns",), ()),
-    "logic_climb": ([ROOT / "benches" / "logic_climb.sv", ROOT / "model" / "ankaline_model.sv"],
+    "logic_climb": ([ROOT / "benches" / "logic_climb.sv", ROOT / "benches" / "model_loop.sv",
+                     ROOT / "model" / "ankaline_model.sv"],
                     ("failures",), ("+cases={cases}",)),
 }
 

@@ -119,20 +119,27 @@ def shunt_gc(admittance):
 
 
 # ---------------------------------------------------------------- switch waveforms
-def conductance(time, plus, minus, probe):
-    """One path's switch conductance over a period from paths 0 and 2.
+def gate_curve(path, probe, share=1.0):
+    """Switch conductance against gate voltage from a DC sweep at probe volts."""
+    curve = read_table(path, 2)
+    if np.any(np.diff(curve[:, 0]) <= 0):
+        raise MeasurementError(f"{Path(path).name}: the gate voltage does not rise")
+    return curve[:, 0], np.clip(-curve[:, 1] / probe / share, 0, None)
 
-    Path 0 is held at +probe and path 2 at -probe, half a period later, so
-    the difference of their source currents is twice the switch current and
-    the gate-edge currents cancel. Small negative residues are set to 0.
+
+def conductance(time, gate, volts, siemens):
+    """One switch's conductance over the last period of its gate waveform.
+
+    The gate voltage from the transient is mapped through the DC curve, so
+    the gate-edge currents that a transient probe would see never enter.
     """
-    start = time[0]
-    if time[-1] < start + 1.5 * PERIOD:
-        raise MeasurementError("the switching run is shorter than one and a half periods")
-    grid = start + np.arange(0, PERIOD, GRID)
-    first = np.interp(grid, time, plus)
-    second = np.interp(grid + PERIOD / 2, time, minus)
-    return np.clip(-(first - second) / (2 * probe), 0, None)
+    if time[-1] - time[0] < PERIOD:
+        raise MeasurementError("the switching run is shorter than one period")
+    if gate.max() > volts[-1] + 0.05 or gate.min() < volts[0] - 0.05:
+        raise MeasurementError(f"the gate swings {gate.min():.3f} to {gate.max():.3f} V, "
+                               f"outside the curve's {volts[0]:.3f} to {volts[-1]:.3f} V")
+    grid = time[-1] - PERIOD + np.arange(0, PERIOD, GRID)
+    return np.interp(np.interp(grid, time, gate), volts, siemens)
 
 
 def segments(values):
@@ -172,19 +179,21 @@ def parameters(folder, detector=None, offset_v=None):
     if len(bank) != CODES or list(bank[:, 0]) != list(range(CODES)):
         raise MeasurementError("bank.txt does not hold codes 0 to 31 in turn")
     admittance = read_admittances(folder / "admittances.txt")
-    data = read_wrdata(folder / "switching.txt",
-                       ["time", "i(vshunt_plus)", "i(vshunt_minus)", "i(vtwo_plus)", "i(vtwo_minus)"])
-    probe_text = (folder / "switching_probe.txt").read_text().split() \
-        if (folder / "switching_probe.txt").is_file() else []
+    gates = read_wrdata(folder / "switching.txt",
+                        ["time", "v(xshunt_in.gate0)", "v(xtwoport.gate0)"])
+    probe_text = (folder / "gate_probe.txt").read_text().split() \
+        if (folder / "gate_probe.txt").is_file() else []
     if len(probe_text) != 2 or probe_text[0] != "probe_v":
-        raise MeasurementError("switching_probe.txt is missing or garbled")
+        raise MeasurementError("gate_probe.txt is missing or garbled")
     probe = float(probe_text[1])
     shunt_iv = read_table(folder / "shunt_iv.txt", 2)
     twoport_iv = read_table(folder / "twoport_iv.txt", 2)
 
-    shunt = conductance(data["time"], data["i(vshunt_plus)"], data["i(vshunt_minus)"], probe)
-    # both switches of a two-port path share the current from its capacitor
-    twoport = conductance(data["time"], data["i(vtwo_plus)"], data["i(vtwo_minus)"], probe) / 2
+    # both switches of a two-port path carry the current from its capacitor
+    shunt = conductance(gates["time"], gates["v(xshunt_in.gate0)"],
+                        *gate_curve(folder / "shunt_gate.txt", probe))
+    twoport = conductance(gates["time"], gates["v(xtwoport.gate0)"],
+                          *gate_curve(folder / "twoport_gate.txt", probe, share=2.0))
 
     _, c1 = series_rc(admittance["shunt_on"] - admittance["shunt_off"])
     _, c2 = series_rc(admittance["twoport_on"] - admittance["twoport_a_off"] - admittance["twoport_b_off"])
@@ -389,7 +398,7 @@ def icarus(folder, arguments, log_name):
     folder = Path(folder)
     binary = folder / "model_climb.vvp"
     sources = [ROOT / "model" / "ankaline_model.sv", ROOT / "rtl" / "ankaline_cal.sv",
-               ROOT / "benches" / "model_climb.sv"]
+               ROOT / "benches" / "model_loop.sv", ROOT / "benches" / "model_climb.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
@@ -417,6 +426,7 @@ def calibrate(folder, header, cells, supply, climb_only=False):
     """Block runs, then the model and the logic; returns the figures."""
     folder = Path(folder)
     run_deck("ac", folder, header, cells)
+    run_deck("switch_dc", folder, header, cells)
     run_deck("switching", folder, header, cells)
     (folder / "model_sweep.params").write_text(parameters(folder))
     icarus(folder, ["+model=model_sweep.params", "+amplitudes=amplitudes.txt"], "model_sweep.log")

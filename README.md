@@ -50,44 +50,18 @@ The table gives every row of the specification at the four corners of
 ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), the slow corners with
 high and the fast one with low resistors and capacitors. The view is
 *extracted* where the two-port core is the extracted layout (capacitance
-only) and every other cell its schematic, and *schematic* where no drawn
-cell takes part. The filter runs at the code the chip takes: the notch of
-an .ac sweep of the 32 codes with the switches open, plus the trim offset
-TRIM_OFFSET (0); the codes were 11, 9, 8 and 14.
+only) and every other cell its schematic, *schematic* where no drawn cell
+takes part, and *model* for the real-number model, whose parameters come
+from block runs on the extracted view at the same corner. The filter runs
+at the code on which the calibration logic's climb on the model ends, from
+the reset code 16: the notch plus TRIM_OFFSET (0).
 
-Every figure below comes from the CI run of commit 5876963 on a clean
+Every figure below comes from the CI run of commit CICOMMIT on a clean
 clone (`signoff run` of `signoff/ankaline.toml` and `signoff/twoport.toml`,
 whose logs were read for the per-corner values); the calibrate figures are
-its nominal run and five fixed-seed mismatch samples. Earlier runs of
-`signoff sim` on the same design, quoted in design note 20, gave the same
-numbers.
+its nominal run and five fixed-seed mismatch samples.
 
-| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| In-band insertion loss | at most 9 dB | filter, extracted | 8.01 dB | 7.03 dB | 7.46 dB | 8.68 dB |
-| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 10.90 MHz | 8.19 MHz | 8.36 MHz | 13.08 MHz |
-| Passband centre | 396 to 404 MHz | filter, extracted | 401.14 MHz | 401.24 MHz | 401.34 MHz | 401.47 MHz |
-| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 34.3 dB | 31.3 dB | 30.9 dB | 34.8 dB |
-| Worst in-band S11 | at most -7 dB | filter, extracted | -13.0 dB | -14.0 dB | -15.7 dB | -13.6 dB |
-| Supply power | at most 15 mW, at tt | filter, extracted | 9.77 mW | 7.58 mW | 7.84 mW | 12.08 mW |
-| Model against transistors | at most 1 dB | filter | not measured: no model yet | | | |
-| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.84 ns | 8.80 ns | 8.12 ns | 7.03 ns |
-| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, schematic | 6.22 dB | 5.78 dB | 6.69 dB | not a row |
-| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 61.3 mV) | not a row | not a row | not a row |
-| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 59.6 to 62.3 mV) | not a row | not a row | not a row |
-| Trim loss gap | at most 0.5 dB | model | not built | | | |
-| Out-of-band IIP3 at 50 and 100 MHz offsets (stretch) | at least 10 dBm | model | not built | | | |
-| Logic bench failures, unknowns after reset | 0 | logic | not built | | | |
-| Routing, setup and hold of the logic | 0 violations, slack at least 0 | flow | not built | | | |
-
-The project's own rows:
-
-| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| Overlap of neighbouring phases (gap at 0.4 V) | at most 0 ps | phases, schematic | 0 ps (62 ps) | 0 ps (118 ps) | 0 ps (103 ps) | 0 ps (36 ps) |
-| Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 (both climbs end on code 11, notch at 11.10 codes) | not a row | not a row | not a row |
-| Lowest voltage at node a during calibration | none | calibrate, extracted | -289 mV | not run | not run | not run |
-| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.13 dB | 3.38 dB | 3.57 dB | 2.83 dB |
+RESULTS_TABLE
 
 The noise figure is an estimate: `.noise` of each section's linear
 equivalent, with the switch resistance from a transistor run, plus the
@@ -99,26 +73,32 @@ switches. Its ladder loses 6.18 dB at typical where the transistor filter
 loses 8.01 dB, and a passive filter's noise figure is at least its
 available loss, so the filter's own noise figure at typical is probably
 nearer 8 dB than 6.2 dB: still within the 12 dB row and the 9 dB stretch,
-but the estimate is low.
+but the estimate is low. The out-of-band IIP3 is the model's (design note
+22).
 
-The same filter bench on the schematics alone, and the cost of the drawn
-core, are in design note 20. Three filter runs at typical with mismatch (`make filter-mismatch`) gave
-losses of 7.95 to 8.04 dB, bandwidths of 10.76 to 10.85 MHz, rejections of
-34.2 to 34.4 dB and a worst comb image of -30.2 dBc, with no row failed (design note 21). The filter's figures at forced codes,
-the attempts behind the phase timing and the cost of the drawn core are in
-`doc/design_notes.rst` (notes 16 to 21); the review findings and the test
-or run that covers each are in `doc/design_review.rst`. The parts not yet
-built (the real-number model and its bench, the logic bench, the OpenROAD
-flow, the datasheet) and one miss at a corner crossing stand in
-`signoff/pending`.
+### Open rows
+
+One row of the specification is not met. The trim loss (at most 0.5 dB
+between the calibrated code and the best code, on the model) misses at tt
+and ff_cold, because the lowest-loss code at which rejection and match
+still hold lies 1 to 8 codes below the notch, a different distance at each
+corner, while the calibration finds the notch. At typical the filter on
+transistors loses 6.90 dB at code 5 against 8.01 dB at the notch code 11.
+No single trim offset keeps every corner within 0.5 dB without breaking
+the input-match row, so `signoff/pending` lists the row with four recorded
+attempts and its best figure (design note 23). One case at a corner
+crossing, a calibration stopping one code off where the notch sits half a
+code from both codes, stays listed there too; it has no three recorded
+attempts.
 
 ## 3. Commands
 
 Two commands do all the set-up on a fresh machine of this kind, which
 already carries the EDA tools (ngspice, xschem, Magic, KLayout, Netgen,
-Icarus Verilog and signoff) and the SKY130 kit under `$PDK_ROOT`. They
+Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and signoff) and the SKY130 kit under `$PDK_ROOT`. They
 install the Debian and PyPI packages the project uses (make, patch,
-iverilog, numpy, pytest).
+iverilog, tcl, numpy, pytest, matplotlib).
 
 | Command | What it does |
 |---|---|
@@ -131,9 +111,13 @@ quote:
 | Target | What it runs |
 |---|---|
 | `make filter-mismatch` | The filter at typical with three mismatch samples |
-| `make blocks` | The block benches under `benches/blocks`: T-section .ac, preamplifier gain, comparator offset and the ideal-switch ladder |
+| `make model-cases` | The model bench at the four corners, rewriting the parameter files in `tests/cases` that the logic bench climbs on |
+| `make recovery` | One transistor run at typical: a calibration from three codes above the notch, then the filter tones once run rises |
+| `make flow` | The calibration logic through OpenROAD-flow-scripts on sky130hd, as the flow bench runs it |
+| `make blocks` | The block benches under `benches/blocks`: T-section .ac, preamplifier gain, comparator offset, the ideal-switch ladder and the power-down current |
 | `make crossings` | The shortest bench of each block at the corner crossings of `crossings/crossings.toml` (design note 15) |
 | `make layout`, `make png` | The Magic layout of twoport, and `doc/twoport_layout.png` from it |
+| `make plots` | The datasheet's plots from the folders of the last whole `signoff run` |
 
 ## 4. Sign-off
 

@@ -1,0 +1,171 @@
+# Ankaline datasheet
+
+## 1. Description
+
+Ankaline is an all-passive sixth-order N-path bandpass filter centred at
+400 MHz, drawn in SKY130 to sit between the antenna port and the LNA of a
+wearable and implant telemetry receiver in place of an off-chip SAW part.
+Two four-path one-port N-path sections shunt the 50 ohm ports. A four-path
+two-port N-path section sits between two CLC T-sections, which act as
+lumped quarter-wave lines and turn it into a series resonator ("Design of
+All-Passive Higher-Order CMOS N-Path Filters", Section II). A divide-by-two
+clock generator makes four 25% phases at 400 MHz from an 800 MHz clock,
+and the two-port section switches about an eighth of a period after the
+shunt sections. The T-sections' capacitors are 5-bit banks, trimmed at
+start-up by calibration logic that hill-climbs the code against a 400 MHz
+pilot while every filter switch is open.
+
+The filter needs no bias current in the signal path. Its power is the
+clock generator and the switch drivers, 9.8 mW at typical.
+
+## 2. Pins
+
+The analog top cell is `ankaline` (`spice/ankaline.spice`), and the logic
+is `ankaline_cal` (`rtl/ankaline_cal.sv`), which drives the top's logic
+inputs. Every logic input of the top passes through a buffer
+(`logic_buffer`) and switches at half the supply.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rf_in | analog | 0 V DC, 50 ohm | Filter input, and the pilot's input during calibration |
+| rf_out | analog | 0 V DC, 50 ohm | Filter output |
+| clk_in | input | 0 to vdd, 800 MHz, 50% ± 2% duty | Clock of the four phases |
+| run | input | CMOS | High: the phases run and the filter passes signal |
+| code0 to code4 | input | CMOS | Bank code of both T-sections, code4 the most significant |
+| det_enable | input | CMOS | Powers the preamplifier and detector |
+| sample_a, sample_b | input | CMOS | High: the detector's two hold capacitors track |
+| cmp_clk | input | CMOS | Rising edge fires the comparator |
+| swap | input | CMOS | Exchanges the comparator's inputs |
+| cmp_out | output | CMOS | Comparator decision, det_a above det_b when swap is low |
+| vdd, vss | supply | 1.62 to 1.98 V | Supply and ground |
+
+The logic's own pins are these:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | 25 MHz system clock |
+| rst_n | input | Asynchronous reset, active low; code 16, run high |
+| start | input | A rising edge starts a calibration |
+| start_code[4:0] | input | Code the climb starts from |
+| cmp_out | input | From the top's cmp_out |
+| code[4:0], run, det_enable, sample_a, sample_b, cmp_clk, swap | output | To the top's pins of the same names |
+| busy, done | output | High during a climb, and after it |
+
+## 3. Modes
+
+Three modes are set by run, det_enable and the clock, as the table shows.
+
+| Mode | run | det_enable | clk_in | Supply (tt) |
+|---|---|---|---|---|
+| Run | high | low | 800 MHz | 9.8 mW |
+| Calibration | low | high | stopped or running | the front end only |
+| Power-down | low | low | stopped low | 0.15 µA |
+
+In calibration every filter switch is open, so the input T-section's series
+resonance shows as a notch in the pilot's level at rf_in. The power-down
+current is a transient's mean at typical on the schematics
+(`make block-power-down`); the calibration mode's supply was not measured.
+
+## 4. Calibration
+
+The logic climbs from start_code towards the code at which the pilot's
+level at rf_in is smallest, then adds the product constant TRIM_OFFSET (0)
+and raises run. The pilot must be -15 dBm (112.5 mV peak open circuit from
+50 ohm) at 400 MHz. Each decision takes eight cycles of the 25 MHz clock
+(320 ns):
+
+| Cycles | State | What happens |
+|---|---|---|
+| 2 | TRACK_A | Both hold capacitors track the current code |
+| 2 | TRACK_B | The code steps to the neighbour; det_a holds the current code's level |
+| 1 | HOLD_B | det_b holds the neighbour's level |
+| 1 | FIRE_DIRECT | The comparator fires, det_a against det_b |
+| 1 | RESET_SWAPPED | The comparator's inputs are swapped |
+| 1 | FIRE_SWAPPED | The comparator fires again |
+
+Two firings that agree are a decision: the climb steps to the neighbour if
+its level is the smaller, and otherwise looks once at the other side before
+it stops. Two firings that disagree are a tie, within the comparator's
+offset. Before the first agreed decision a tie steps on, turning round at
+code 0 and 31, so that a start where the preamplifier clips keeps moving.
+After 80 decisions the climb stops where it is. Four wake cycles precede
+the first decision, for the preamplifier and detector to settle. A climb
+from three codes off the notch makes five decisions, about 2 µs. On the
+transistors at typical both climbs of the calibrate bench ended on the
+notch code with every decision correct (`climb.png`).
+
+The calibrated code is the notch, not the lowest-loss code. At typical the
+filter loses 8.01 dB at the notch code 11 and 6.90 dB at code 5, where every
+filter row is still met, and at ff_cold the model puts the lowest-loss code
+eight codes below the notch. The specification's trim loss row (at most
+0.5 dB above the best code, on the model) is therefore not met; Section 6
+gives the figures.
+
+## 5. Performance
+
+The table gives every row of the specification at the four corners:
+tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and
+ff_cold (1.98 V, -20 C), the slow corners with high and the fast one with
+low resistors and capacitors. *Extracted* is the two-port core as drawn
+and extracted (capacitance only) with every other cell as its schematic,
+*schematic* is every cell as its schematic, and *model* is the
+real-number model with its parameters from block runs on the extracted
+view at the same corner. Every figure comes from the CI run of commit
+CICOMMIT on a clean clone. The filter runs at the code the calibration
+logic reaches on the model at that corner.
+
+DATASHEET_TABLE
+
+## 6. Noise and linearity
+
+The noise figure is an estimate, since ngspice has no periodic noise
+analysis. Each section is replaced by its linear time-invariant
+equivalent, with the switch resistance from a transistor run at the
+corner, and `.noise` gives its noise at 400 MHz. The four-path folding
+excess comes from a periodic time-domain analysis of the ladder with ideal
+switches at the measured phase width and two-port delay. The estimate
+leaves out the switches' channel noise while they turn on and off, clock
+and driver jitter, noise coupled through the gates, and the bank
+switches. Its ladder loses 6.2 dB at typical where the transistor filter
+loses 8.0 dB, and a passive filter's noise figure is at least its
+available loss, so the filter's noise figure at typical is probably
+nearer 8 dB than the 6.2 dB estimate.
+
+The out-of-band IIP3 is the model's. Two tones at 50 and 100 MHz (or 100
+and 200 MHz) above 400 MHz put a third-order product on 400 MHz. The
+model takes each blocker's whole voltage at a switched node across the
+closed switch, which bounds the swing from above, takes the cubic term of
+the switch's DC current against its node voltage from a block run, and
+adds the four switched nodes' products in magnitude at rf_out. No
+transient of two blockers was run on transistors.
+
+## 7. Integration
+
+- Coils: each T-section needs one coil of 39.8 nH to ground with a Q of
+  100 at 400 MHz (`spice/coil.spice`), outside the chip. The filter's
+  figures assume that value; the bank trims the coil's tolerance together
+  with the chip's capacitance.
+- Clocks: 800 MHz at clk_in with 50% ± 2% duty, since a duty error becomes
+  a skew between the four phases, and edges near 50 ps from a 50 ohm
+  source. The logic needs 25 MHz.
+- Pilot: -15 dBm at 400 MHz into rf_in during calibration, from the
+  receiver's 50 ohm port. A larger pilot turns on the open two-port
+  switches and clamps the notch (design-review finding R5).
+- Supply: 1.62 to 1.98 V, -20 to 85 C.
+- Ports: rf_in and rf_out sit at 0 V DC. A source or load with a DC path
+  elsewhere needs a coupling capacitor.
+- Kit: every deck and script finds the SKY130 kit under `$PDK_ROOT`
+  (sky130A).
+
+## 8. Plots
+
+`make plots` draws these from the folders of the last whole `signoff run`
+(`SIGNOFF_RUN`, default `build/signoff/ankaline/spec`), and `make png` the
+layout.
+
+| File | What it shows |
+|---|---|
+| `filter_corners.png` | S21 and S11 at each tone of the filter bench, at the four corners, extracted core at the calibrated code |
+| `notch_sweep.png` | The model's pilot level at rf_in with the switches open, and its loss in operation, against code at the four corners |
+| `climb.png` | The calibrate bench at typical on transistors: the code sweep, then climbs from three codes above and below the notch |
+| `twoport_layout.png` | The drawn two-port core with its drivers |
