@@ -1083,41 +1083,46 @@ nodes in magnitude.
 The model bench takes the best code as the lowest-loss code among those at
 which the model's filter meets the rejection and input-match rows (at
 least 30 dB at 350 and 450 MHz, at most -7 dB from 396 to 404 MHz). The
-loss alone keeps falling towards code 0 at first (note 18), then turns up
-steeply below the codes listed here. Per code, at each corner (model bench,
-``signoff sim``; loss in dB, rejection in dB):
+loss alone keeps falling below the notch (note 18), then turns up
+steeply a few codes further down. At each corner (``make model-cases``,
+the model bench at the four corners side by side; loss and rejection in
+dB):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Notch code, loss, rejection
-     - Best code, loss, rejection, S11
+     - Notch code: loss, rejection
+     - Best code: loss, rejection, S11
      - Gap (dB)
    * - tt
-     - 11: 8.05, 34.4
-     - 5: 6.81, 32.2, -8.4
-     - 1.24
+     - 11: 7.84, 34.4
+     - 5: 6.69, 32.2, -8.2
+     - 1.15
    * - ss_hot
-     - 8: 7.59, 31.3
-     - 4: 7.50, 32.3, -7.9
-     - 0.08
+     - 8: 7.40, 31.1
+     - 8
+     - 0.00
    * - ss_cold
-     - 9: 7.11, 31.8
-     - 8: 7.00, 31.0, -13.2
-     - 0.11
+     - 9: 6.87, 31.7
+     - 8: 6.77, 30.9, -13.7
+     - 0.10
    * - ff_cold
-     - 14: 9.12, 34.3
-     - 6: 6.56, 38.2, -11.2
-     - 2.55
+     - 14: 8.83, 34.3
+     - 6: 6.38, 38.1, -11.1
+     - 2.44
 
 Between the notch and the lowest-loss code the rejection dips below 30 dB
-at typical (codes 6 to 9) and at ff_cold (codes 8 to 12), and rises again
-below them. The filter on transistors at typical and code 5 (a forced-code
-run, above) meets every filter row with 1.1 dB less loss than at the notch
-code, so the model's reading is not an artefact of the model. The distance
-from the notch to the best code is 6, 4, 1 and 8 codes at the four corners,
-so no single trim offset puts every corner within 0.5 dB. The attempts:
+at typical (codes 6 to 9), at the slow corners (codes 5 to 7) and at
+ff_cold (codes 8 to 11), and rises again below them. The filter on
+transistors at typical and code 5 (a forced-code run of the filter bench,
+``signoff sim signoff/ankaline.toml filter --corner tt --at code=5``, with
+the deck of commit 1e02f15) met every filter row: 6.90 dB, 15.4 MHz
+centred at 403.1 MHz, 32.0 dB and -9.3 dB of S11, 1.1 dB less loss than at
+the notch code. The model's reading there is therefore not an artefact of
+the model. The distance from the notch to the best code is 6, 0, 1 and 8
+codes at the four corners, so no single trim offset puts every corner
+within 0.5 dB. The attempts, from the same model runs:
 
 .. list-table::
    :header-rows: 1
@@ -1126,21 +1131,22 @@ so no single trim offset puts every corner within 0.5 dB. The attempts:
      - Worst gap (dB)
      - Outcome
    * - TRIM_OFFSET 0 (the design)
-     - 2.55 at ff_cold
+     - 2.44 at ff_cold
      - Every filter row met on transistors
    * - TRIM_OFFSET -1 and -2
-     - 2.29 and 2.02 at ff_cold
-     - At -1 the model gives 29.9 dB of rejection at ss_hot
+     - 2.18 and 1.92 at ff_cold
+     - The model's rejection at ss_hot falls to 29.8 and 28.7 dB
    * - TRIM_OFFSET -6, the typical best
-     - 1.05 at ss_hot
-     - The model's S11 at ss_hot (code 2) is -6.1 dB, which breaks
-       input_match
+     - 1.20 at ss_hot
+     - The model's S11 is -6.0 dB at ss_hot and -6.7 dB at ss_cold, and
+       its rejection 25.8 dB at ff_cold
    * - A climb on the pilot at rf_in with the switches running
      - not reached
      - The model's level at rf_in against code has its extremes at codes 3,
        6 and 10 at typical and 5 at ff_cold, not at the lowest-loss code,
        so a hill-climb on it cannot find that code (scratch runs of the
-       model's network)
+       model's network, with the switch waveform of note 22's first
+       version)
 
 The trim_loss row therefore stays open in ``signoff/pending`` with these
 attempts. A calibration that finds the lowest-loss code itself needs an

@@ -134,11 +134,11 @@ def test_conductance_refuses_a_gate_outside_the_curve():
 
 def test_gate_curve_sign_and_share(tmp_path):
     path = tmp_path / "twoport_gate.txt"
-    path.write_text("v-sweep i(vtwo_probe)\n0 -1e-9\n0.9 -3e-3\n1.8 -6e-3\n")
+    path.write_text("time v(xtwo_g.gate0) i(vtwo_probe)\n0 0 -1e-9\n1e-7 0.9 -3e-3\n2e-7 1.8 -6e-3\n")
     volts, siemens = model.gate_curve(path, 0.03, share=2.0)
     assert list(volts) == [0.0, 0.9, 1.8]
     assert siemens == pytest.approx([1.0 / 6e7, 0.05, 0.1])
-    path.write_text("v-sweep i(vtwo_probe)\n0.9 -3e-3\n0 -1e-9\n")
+    path.write_text("time v(xtwo_g.gate0) i(vtwo_probe)\n0 0.9 -3e-3\n1e-7 0 -1e-9\n")
     with pytest.raises(MeasurementError, match="does not rise"):
         model.gate_curve(path, 0.03)
 

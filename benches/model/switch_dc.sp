@@ -25,16 +25,20 @@ vtwo_path xtwo_iv.path0 0 0
 * ---------------------------------------------------------------- against gate voltage
 * Path 0's gate is forced over the driver's output, with the section node
 * at 0 V and the path capacitor's node at the probe voltage. Both switches
-* of the two-port path carry current, so the curve is halved for one.
+* of the two-port path carry current, so the curve is halved for one. The
+* gate ramps over 1 us in a transient, because a DC sweep against the
+* driver needs gmin stepping at every point at the fast corner; the ramp's
+* displacement current is about 0.2 uA.
 .param probe = 30m
-.csparam probe_v  = {probe}
-.csparam gate_top = {vdd + 0.2}
+.param ramp  = 1u
+.csparam probe_v = {probe}
+.csparam ramp_s  = {ramp}
 vshunt_node shunt_g 0 0
 xshunt_g shunt_g low low low low vdd 0 shunt_section
-vshunt_gate xshunt_g.gate0 0 0
+vshunt_gate xshunt_g.gate0 0 pwl(0 -0.2 {ramp} {vdd + 0.2})
 vshunt_probe xshunt_g.path0 0 {probe}
 xtwo_g 0 0 low low low low vdd 0 twoport
-vtwo_gate xtwo_g.gate0 0 0
+vtwo_gate xtwo_g.gate0 0 pwl(0 -0.2 {ramp} {vdd + 0.2})
 vtwo_probe xtwo_g.path0 0 {probe}
 
 .control
@@ -45,10 +49,9 @@ dc vshunt_iv -0.4 0.4 0.02
 wrdata shunt_iv.txt i(vshunt_path)
 dc vtwo_iv -0.4 0.4 0.02
 wrdata twoport_iv.txt i(vtwo_path)
-dc vshunt_gate -0.2 $&gate_top 0.01
-wrdata shunt_gate.txt i(vshunt_probe)
-dc vtwo_gate -0.2 $&gate_top 0.01
-wrdata twoport_gate.txt i(vtwo_probe)
+tran 2n $&ramp_s 0 2n
+wrdata shunt_gate.txt v(xshunt_g.gate0) i(vshunt_probe)
+wrdata twoport_gate.txt v(xtwo_g.gate0) i(vtwo_probe)
 echo "probe_v $&probe_v" > gate_probe.txt
 .endc
 .end

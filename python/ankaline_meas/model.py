@@ -120,11 +120,11 @@ def shunt_gc(admittance):
 
 # ---------------------------------------------------------------- switch waveforms
 def gate_curve(path, probe, share=1.0):
-    """Switch conductance against gate voltage from a DC sweep at probe volts."""
-    curve = read_table(path, 2)
-    if np.any(np.diff(curve[:, 0]) <= 0):
+    """Switch conductance against gate voltage from a slow gate ramp at probe volts."""
+    curve = read_table(path, 3)
+    if np.any(np.diff(curve[:, 1]) <= 0):
         raise MeasurementError(f"{Path(path).name}: the gate voltage does not rise")
-    return curve[:, 0], np.clip(-curve[:, 1] / probe / share, 0, None)
+    return curve[:, 1], np.clip(-curve[:, 2] / probe / share, 0, None)
 
 
 def conductance(time, gate, volts, siemens):
