@@ -994,7 +994,7 @@ loads) is diagonal in harmonics, and one complex solve of the node
 equations gives the node voltages. With the switches open only the
 fundamental is kept, which is the notch that the pilot sees.
 
-The parameters come from four block decks in ``benches/model``, run at the
+The parameters come from five block decks in ``benches/model``, run at the
 bench's corner on the cells that signoff hands the bench (the two-port core
 extracted, the rest schematic):
 
@@ -1007,9 +1007,11 @@ extracted, the rest schematic):
      - The bank's Y-parameters at 400 MHz for each code (series Rs and Cs,
        shunt loads on either side), the coil, each section's node admittance
        with every path open, the path capacitance from the admittance with
-       path 0 closed, the preamplifier's input admittance enabled and
-       disabled, each switch's DC current against node voltage, and each
-       switch's conductance against its gate voltage (DC, 30 mV across it)
+       path 0 closed, and the preamplifier's input admittance enabled and
+       disabled
+   * - switch_dc.sp
+     - Each switch's DC current against node voltage, and its conductance
+       against gate voltage with 30 mV across it, from a 1 µs gate ramp
    * - switching.sp
      - Each section's path 0 gate voltage over one period, from clkgen, the
        two-port delays and the drivers as built, which the gate curve turns
@@ -1026,9 +1028,9 @@ extracted, the rest schematic):
 ``python/ankaline_meas/model.py`` runs the decks, writes the parameter file
 and runs the model in Icarus with ``rtl/ankaline_cal.sv`` climbing on it
 (``benches/model_climb.sv``). The model bench takes about 2.5 minutes of
-one core at typical. The filter bench runs the same block decks and the
-climb from code 16 before its transient, about 2 minutes, and fails when
-any of them fails (finding R10, ``tests/test_model.py``).
+one core at each corner. The filter bench runs the same block decks and
+the climb from code 16 before its transient, about 2 minutes, and fails
+when any of them fails (finding R10, ``tests/test_model.py``).
 
 Tests (``tests/test_model.py``) hold the model to known answers: ideal four
 paths between 50 ohm ends lose 1.821 dB against sinc\ :sup:`2`\ (π/4),
@@ -1048,12 +1050,12 @@ a gap the cut does not converge (23.9 dB at sixteen harmonics against
 harmonics that the cut holds at 0 V. The single-section tests carry the
 terminations inside the paths instead, which is exact there.
 
-On the extracted core at typical the model gave 8.02 dB at code 11 where
-the transistor filter gave 8.01 dB (``signoff sim signoff/ankaline.toml
-filter --corner tt``), and 6.81 dB, 32.2 dB of rejection and -8.4 dB of
-S11 at code 5, where a forced-code run of the filter gave 6.90 dB,
-15.4 MHz, 32.0 dB and -9.3 dB. The figures at every corner are in the
-README.
+In CI the model's loss at the calibrated code came within 0.17 dB of the
+transistor filter's at every corner (7.84 against 8.01 dB at typical,
+6.87 against 7.03, 7.40 against 7.46 and 8.83 against 8.68 dB at ss_cold,
+ss_hot and ff_cold). At typical and code 5 the model gave 6.69 dB,
+32.2 dB of rejection and -8.2 dB of S11, where a forced-code run of the
+filter gave 6.90 dB, 15.4 MHz, 32.0 dB and -9.3 dB (note 23).
 
 Two earlier versions took the conductance from the current of a path
 held at a small voltage in the transient: first paths 0 and 2 at +30 and
@@ -1066,7 +1068,10 @@ between paths. At ff_cold it moved the model's loss at code 14 between
 of the model on the same block-run files). The gate curve has no such
 residue: from the same decks at typical and ff_cold the model gave
 7.86 dB at code 11 and 8.85 dB at code 14, against 8.01 and 8.68 dB for
-the transistor filter in CI of commit 5876963.
+the transistor filter in CI of commit 5876963. The gate curve first came
+from a DC sweep, which needed gmin stepping at every point at ff_cold
+(three minutes of the model bench's run in CI); a 1 µs ramp of the gate
+gives the same loss to 0.001 dB in eight seconds.
 
 The model leaves out the capacitance between paths and from paths to the
 substrate in the drawn core, a spread between the four paths (one path's

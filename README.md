@@ -27,7 +27,10 @@ against a 400 MHz pilot.
 
 The leaf cells are xschem schematics in `xschem/`. The coil, the T-section
 and the top cell `ankaline` are SPICE in `spice/`. The calibration logic is
-SystemVerilog in `rtl/`, and the measurement code is the Python package
+SystemVerilog in `rtl/`, with its OpenROAD flow script in `flow/`. The
+real-number model of the filter and its front end is
+`model/ankaline_model.sv`, whose parameters come from the block decks in
+`benches/model`. The measurement code is the Python package
 `python/ankaline_meas`.
 
 | Cell | Contents |
@@ -56,12 +59,42 @@ from block runs on the extracted view at the same corner. The filter runs
 at the code on which the calibration logic's climb on the model ends, from
 the reset code 16: the notch plus TRIM_OFFSET (0).
 
-Every figure below comes from the CI run of commit CICOMMIT on a clean
+Every figure below comes from the CI run of commit ba111ca on a clean
 clone (`signoff run` of `signoff/ankaline.toml` and `signoff/twoport.toml`,
 whose logs were read for the per-corner values); the calibrate figures are
 its nominal run and five fixed-seed mismatch samples.
 
-RESULTS_TABLE
+| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Calibrated code (notch code) | none | model, extracted blocks | 11 (11) | 9 (9) | 8 (8) | 14 (14) |
+| In-band insertion loss | at most 9 dB | filter, extracted | 8.01 dB | 7.03 dB | 7.46 dB | 8.68 dB |
+| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 10.90 MHz | 8.19 MHz | 8.36 MHz | 13.08 MHz |
+| Passband centre | 396 to 404 MHz | filter, extracted | 401.14 MHz | 401.24 MHz | 401.34 MHz | 401.47 MHz |
+| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 34.3 dB | 31.3 dB | 30.9 dB | 34.8 dB |
+| Worst in-band S11 | at most -7 dB | filter, extracted | -13.0 dB | -14.0 dB | -15.7 dB | -13.6 dB |
+| Supply power | at most 15 mW, at tt | filter, extracted | 9.77 mW | 7.58 mW | 7.84 mW | 12.08 mW |
+| Model loss against transistors, same code | at most 1 dB | filter and model | 0.17 dB (7.84 against 8.01) | 0.16 dB (6.87 against 7.03) | 0.06 dB (7.40 against 7.46) | 0.14 dB (8.83 against 8.68) |
+| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.84 ns | 8.80 ns | 8.12 ns | 7.03 ns |
+| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, schematic | 6.22 dB | 5.78 dB | 6.69 dB | not a row |
+| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 61.3 mV) | not a row | not a row | not a row |
+| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 59.6 to 62.3 mV) | not a row | not a row | not a row |
+| Trim loss gap (best code) | at most 0.5 dB | model | **1.15 dB, missed** (5) | 0.10 dB (8) | 0.00 dB (8) | **2.44 dB, missed** (6) |
+| Out-of-band IIP3, tones at 50 and 100 MHz offset (stretch) | at least 10 dBm | model | 16.4 dBm | 13.1 dBm | 14.7 dBm | 15.8 dBm |
+| Out-of-band IIP3, tones at 100 and 200 MHz offset (stretch) | at least 10 dBm | model | 17.8 dBm | 13.6 dBm | 15.2 dBm | 19.2 dBm |
+| Logic bench failures | 0 | logic, RTL on the model | 0 (no corner) | | | |
+| Unknown outputs after reset | 0 | logic, RTL | 0 (no corner) | | | |
+| Routing, DRC and antenna violations | 0 | flow, sky130hd | 0 | | | |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.521 ns, 0.098 ns | | | |
+
+The project's own rows:
+
+| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Overlap of neighbouring phases | at most 0 ps | phases, schematic | 0 ps | 0 ps | 0 ps | 0 ps |
+| Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 | not a row | not a row | not a row |
+| Model climbs from every start code, end against the notch | at most 0 codes | model | 0 | 0 | 0 | 0 |
+| Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 47.2 mV) | 4 (4.4 mV) | 4 (15.1 mV) | 4 (13.7 mV) |
+| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.13 dB | 3.38 dB | 3.57 dB | 2.83 dB |
 
 The noise figure is an estimate: `.noise` of each section's linear
 equivalent, with the switch resistance from a transistor run, plus the
@@ -75,6 +108,15 @@ available loss, so the filter's own noise figure at typical is probably
 nearer 8 dB than 6.2 dB: still within the 12 dB row and the 9 dB stretch,
 but the estimate is low. The out-of-band IIP3 is the model's (design note
 22).
+
+The model, its block decks and its tests are in design notes 22 to 24,
+the calibration followed by the filter (`make recovery`) in note 25.
+Three filter runs at typical with mismatch (`make filter-mismatch`, design
+note 21) gave losses of 7.95 to 8.04 dB and no failed row. Every leaf
+schematic is drawn with wires on its signal paths, and netgen matched each
+netlist with the one before the redraw (design-review finding R25). The
+review findings and the test or run that covers each are in
+`doc/design_review.rst`, and the datasheet is `doc/datasheet.md`.
 
 ### Open rows
 
@@ -102,7 +144,7 @@ iverilog, tcl, numpy, pytest, matplotlib).
 
 | Command | What it does |
 |---|---|
-| `bash tools/run.sh filter` | Netlists every cell, draws the two-port core, and runs the filter bench at the typical corner on the extracted core, printing its figures (about 10 minutes of one core); it exits 0 when the bench ran and every unmet row stands in `signoff/pending`, which it names |
+| `bash tools/run.sh filter` | Netlists every cell, draws the two-port core, and runs the filter bench at the typical corner on the extracted core (the model's block decks and the logic's climb on the model, then the multitone transient at the code the climb reaches), printing its figures (about 13 minutes of one core); it exits 0 when the bench ran and every unmet row stands in `signoff/pending`, which it names |
 | `bash tools/run.sh test` | Netlists every cell, draws the core, and runs the tests of the measurement code |
 
 Further make targets, each run once for the figures the design notes
@@ -135,10 +177,9 @@ two-port core alone: DRC in KLayout and Magic, LVS, extraction, its loss
 at every corner, and a planted layout fault.
 
 A whole CI run (`env HOME=$(mktemp -d) bash .ci/run`) on a clean clone of
-commit 5876963 took 1244 s (21 minutes) on an eight-core machine that ran
-nothing else, and ended `SIGNOFF OPEN` for ankaline and `SIGNOFF PASS` for
-twoport. The four filter runs took 476 to 958 s each (ff_cold the longest,
-against a 60-minute time-out) and the six calibrate runs 167 to 231 s
-(30-minute time-out), all side by side. The clone sat outside the project's
-usual folder, so its lock check found no lock to compare and reported
-itself not applicable. No run was made on a loaded machine.
+commit ba111ca under `/work` took 1504 s (25 minutes) on an eight-core machine that
+ran nothing else, and ended `SIGNOFF OPEN` for ankaline (only trim_loss
+open) and `SIGNOFF PASS` for twoport, with every planted fault caught.
+The four filter runs took 509 to 901 s each (ff_cold the longest, against a 60-minute time-out, about 2 minutes of each the model's block runs and climb), the four model runs 101 to 161 s (20-minute time-out) and the six calibrate runs 156 to 181 s (30-minute time-out), all side by side; the flow took 94 s and the logic bench 18 s. No run was made on a loaded machine, so whether each bench
+stays under half its time-out at a load of 10 was not checked; the filter
+at ff_cold is the one nearest to it.

@@ -98,7 +98,7 @@ The calibrated code is the notch, not the lowest-loss code. At typical the
 filter loses 8.01 dB at the notch code 11 and 6.90 dB at code 5, where every
 filter row is still met, and at ff_cold the model puts the lowest-loss code
 eight codes below the notch. The specification's trim loss row (at most
-0.5 dB above the best code, on the model) is therefore not met; Section 6
+0.5 dB above the best code, on the model) is therefore not met; Section 5
 gives the figures.
 
 ## 5. Performance
@@ -111,10 +111,40 @@ and extracted (capacitance only) with every other cell as its schematic,
 *schematic* is every cell as its schematic, and *model* is the
 real-number model with its parameters from block runs on the extracted
 view at the same corner. Every figure comes from the CI run of commit
-CICOMMIT on a clean clone. The filter runs at the code the calibration
+ba111ca on a clean clone. The filter runs at the code the calibration
 logic reaches on the model at that corner.
 
-DATASHEET_TABLE
+| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Calibrated code (notch code) | none | model, extracted blocks | 11 (11) | 9 (9) | 8 (8) | 14 (14) |
+| In-band insertion loss | at most 9 dB | filter, extracted | 8.01 dB | 7.03 dB | 7.46 dB | 8.68 dB |
+| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 10.90 MHz | 8.19 MHz | 8.36 MHz | 13.08 MHz |
+| Passband centre | 396 to 404 MHz | filter, extracted | 401.14 MHz | 401.24 MHz | 401.34 MHz | 401.47 MHz |
+| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 34.3 dB | 31.3 dB | 30.9 dB | 34.8 dB |
+| Worst in-band S11 | at most -7 dB | filter, extracted | -13.0 dB | -14.0 dB | -15.7 dB | -13.6 dB |
+| Supply power | at most 15 mW, at tt | filter, extracted | 9.77 mW | 7.58 mW | 7.84 mW | 12.08 mW |
+| Model loss against transistors, same code | at most 1 dB | filter and model | 0.17 dB (7.84 against 8.01) | 0.16 dB (6.87 against 7.03) | 0.06 dB (7.40 against 7.46) | 0.14 dB (8.83 against 8.68) |
+| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.84 ns | 8.80 ns | 8.12 ns | 7.03 ns |
+| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, schematic | 6.22 dB | 5.78 dB | 6.69 dB | not a row |
+| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 61.3 mV) | not a row | not a row | not a row |
+| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 59.6 to 62.3 mV) | not a row | not a row | not a row |
+| Trim loss gap (best code) | at most 0.5 dB | model | **1.15 dB, missed** (5) | 0.10 dB (8) | 0.00 dB (8) | **2.44 dB, missed** (6) |
+| Out-of-band IIP3, tones at 50 and 100 MHz offset (stretch) | at least 10 dBm | model | 16.4 dBm | 13.1 dBm | 14.7 dBm | 15.8 dBm |
+| Out-of-band IIP3, tones at 100 and 200 MHz offset (stretch) | at least 10 dBm | model | 17.8 dBm | 13.6 dBm | 15.2 dBm | 19.2 dBm |
+| Logic bench failures | 0 | logic, RTL on the model | 0 (no corner) | | | |
+| Unknown outputs after reset | 0 | logic, RTL | 0 (no corner) | | | |
+| Routing, DRC and antenna violations | 0 | flow, sky130hd | 0 | | | |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.521 ns, 0.098 ns | | | |
+
+The project's own rows:
+
+| Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Overlap of neighbouring phases | at most 0 ps | phases, schematic | 0 ps | 0 ps | 0 ps | 0 ps |
+| Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 | not a row | not a row | not a row |
+| Model climbs from every start code, end against the notch | at most 0 codes | model | 0 | 0 | 0 | 0 |
+| Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 47.2 mV) | 4 (4.4 mV) | 4 (15.1 mV) | 4 (13.7 mV) |
+| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.13 dB | 3.38 dB | 3.57 dB | 2.83 dB |
 
 ## 6. Noise and linearity
 
@@ -169,3 +199,14 @@ layout.
 | `notch_sweep.png` | The model's pilot level at rf_in with the switches open, and its loss in operation, against code at the four corners |
 | `climb.png` | The calibrate bench at typical on transistors: the code sweep, then climbs from three codes above and below the notch |
 | `twoport_layout.png` | The drawn two-port core with its drivers |
+
+![S21 and S11 at the four corners](filter_corners.png)
+
+![Notch sweep and loss against code](notch_sweep.png)
+
+![Calibration at typical](climb.png)
+
+![Two-port core layout](twoport_layout.png)
+
+The plots above were drawn by `make plots SIGNOFF_RUN=...` from the CI run
+of commit ba111ca on a clean clone.
