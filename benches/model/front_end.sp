@@ -1,7 +1,7 @@
 Ankaline model block run: preamplifier, detector and comparator together
 * ============================================================================
 * front_end.sp
-* Detector transfer, two decisions and the comparator offset
+* Detector transfer and two decisions
 * ============================================================================
 
 .include {header}
@@ -28,23 +28,14 @@ xpreamp   rf_in det_enable_i pre_out vdd 0 preamp
 xdetector pre_out det_enable_i sample_a_i sample_b_i det_a det_b vdd 0 envelope_detector
 xcmp      det_a det_b cmp_clk_i swap_i cmp_out vdd 0 strongarm
 
-* ---------------------------------------------------------------- comparator offset
-* A second comparator sees a slow differential ramp about the detector's
-* level at the notch, up and back down, one decision every 40 ns.
-xbuf_ramp_clk ramp_clk ramp_clk_i vdd 0 logic_buffer
-xramp_cmp ramp_p ramp_n ramp_clk_i low ramp_out vdd 0 strongarm
-vlow low 0 0
-bramp_p ramp_p 0 v = v(ramp_common) + v(ramp_diff) / 2
-bramp_n ramp_n 0 v = v(ramp_common) - v(ramp_diff) / 2
-
 * {stimulus}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(det_a) v(det_b) v(cmp_out) v(ramp_out) v(ramp_diff) v(envelope)
+save v(det_a) v(det_b) v(cmp_out) v(envelope)
 tran 100p $&stop_time 0 100p
-wrdata front_end.txt v(det_a) v(det_b) v(cmp_out) v(ramp_out) v(ramp_diff) v(envelope)
+wrdata front_end.txt v(det_a) v(det_b) v(cmp_out) v(envelope)
 .endc
 .end

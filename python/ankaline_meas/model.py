@@ -242,8 +242,6 @@ CYCLE        = 40e-9
 WAKE         = 4 * CYCLE
 SETTLE       = 2 * CYCLE
 EDGE         = 50e-12
-RAMP_SPAN    = 8e-3
-RAMP_COMMON  = 0.4
 
 
 def pwl(name, node, points):
@@ -312,12 +310,6 @@ def front_end_plan(amplitudes, pair, supply):
         decisions.append((first, second, direct, swapped))
     stop = time + CYCLE
 
-    # offset ramp, one decision a cycle, up then down
-    half = stop / 2
-    ramp = [(0.0, -RAMP_SPAN), (half, RAMP_SPAN), (stop, -RAMP_SPAN)]
-    ramp_text = " ".join(f"{t:.6e} {v:.6e}" for t, v in ramp)
-    ramp_clock = f"vramp_clk ramp_clk 0 pulse(0 {supply} 10n 50p 50p {CYCLE / 2 - 50e-12:.6e} {CYCLE:.6e})"
-
     lines = [
         pwl("venvelope", "envelope", envelope),
         pwl("vdet_enable", "det_enable", enable),
@@ -325,9 +317,6 @@ def front_end_plan(amplitudes, pair, supply):
         pwl("vsample_b", "sample_b", sample_b),
         pwl("vcmp_clk", "cmp_clk", clock),
         pwl("vswap", "swap", swap),
-        f"vramp_diff ramp_diff 0 pwl({ramp_text})",
-        f"vramp_common ramp_common 0 {RAMP_COMMON}",
-        ramp_clock,
         f".csparam stop_time = {stop:.6e}",
     ]
     return "\n".join(lines), reads, decisions, stop
