@@ -7,13 +7,15 @@
 
 module model_climb;
 
-    // ------------------------------------------------------------ rows the best code must meet
-    // The lowest-loss code is taken among the codes at which the model's
-    // filter meets the specification's rejection and input-match rows,
-    // because the loss alone keeps falling towards code 0.
-    localparam real REJECTION_DB  = 30.0;
-    localparam real MATCH_DB      = -7.0;
+    // ------------------------------------------------------------ code table
+    // S21 on a 1 MHz grid around f0 gives each code's -3 dB band; an edge
+    // beyond the grid leaves the band at twice the grid's reach, which no
+    // bandwidth row allows. S11 is read over the in-band part of the grid.
     localparam real STOP_BAND_HZ  = 50e6;
+    localparam real GRID_STEP_HZ  = 1e6;
+    localparam int  GRID_HALF     = 15;
+    localparam int  GRID          = 2 * GRID_HALF + 1;
+    localparam real IN_BAND_HZ    = 4e6;
     localparam int  CLIMB_CYCLES  = 2000;
     localparam int  CODES         = 32;
     localparam int  RESET_CODE    = 16;
@@ -50,12 +52,38 @@ module model_climb;
     endtask
 
     // ------------------------------------------------------------ figures
-    real rejection[CODES], match[CODES];
-    real in_band[5] = '{-4e6, -2e6, 0.0, 2e6, 4e6};
-    int  best, trimmed, c, ended, target, worst_miss;
-    real gap, worst_gap, below, above, offset;
-    string path, amplitudes;
+    real s21_db[CODES][GRID];
+    real rejection_low[CODES], rejection_high[CODES], match[CODES];
+    real bandwidth_hz[CODES], centre_hz[CODES];
+    int  trimmed, c, g, ended, unfinished_climbs;
+    real offset, loss, s11;
+    string path, amplitudes, table_path;
     int  fd;
+
+    // -3 dB points below the grid's peak, by straight lines in dB
+    task automatic band_of(input int code_index);
+        int  peak, low, high;
+        real edge_low, edge_high, level;
+        peak = 0;
+        for (int i = 1; i < GRID; i++)
+            if (s21_db[code_index][i] > s21_db[code_index][peak])
+                peak = i;
+        level = s21_db[code_index][peak] - 3.0;
+        edge_low  = -(GRID_HALF + 1) * GRID_STEP_HZ * 2.0;
+        edge_high = (GRID_HALF + 1) * GRID_STEP_HZ * 2.0;
+        for (low = peak; low > 0 && s21_db[code_index][low - 1] >= level; low--)
+            ;
+        if (low > 0)
+            edge_low = (low - GRID_HALF - (s21_db[code_index][low] - level)
+                        / (s21_db[code_index][low] - s21_db[code_index][low - 1])) * GRID_STEP_HZ;
+        for (high = peak; high < GRID - 1 && s21_db[code_index][high + 1] >= level; high++)
+            ;
+        if (high < GRID - 1)
+            edge_high = (high - GRID_HALF + (s21_db[code_index][high] - level)
+                         / (s21_db[code_index][high] - s21_db[code_index][high + 1])) * GRID_STEP_HZ;
+        bandwidth_hz[code_index] = edge_high - edge_low;
+        centre_hz[code_index]    = loop.model.f0 + (edge_high + edge_low) / 2.0;
+    endtask
 
     initial begin
         if (!$value$plusargs("model=%s", path))
@@ -88,84 +116,67 @@ module model_climb;
             $finish;
         end
 
-        // rejection at 350 and 450 MHz, and the worst in-band S11 at 396 to 404 MHz
-        for (c = 0; c < CODES; c++) begin
-            rejection[c] = 1e9;
-            match[c]     = -1e9;
+        // every code on the grid, then at 350 and 450 MHz
+        for (c = 0; c < CODES; c++)
+            match[c] = -1e9;
+        for (g = 0; g < GRID; g++) begin
+            offset = (g - GRID_HALF) * GRID_STEP_HZ;
+            loop.model.sections(offset);
+            for (c = 0; c < CODES; c++) begin
+                loop.model.response_at(c, offset, loss, s11);
+                s21_db[c][g] = -loss;
+                if (offset >= -IN_BAND_HZ && offset <= IN_BAND_HZ && s11 > match[c])
+                    match[c] = s11;
+            end
         end
         loop.model.sections(-STOP_BAND_HZ);
         for (c = 0; c < CODES; c++)
-            rejection[c] = loop.model.loss_at(c, -STOP_BAND_HZ) - loop.model.loss_db[c];
+            rejection_low[c] = loop.model.loss_at(c, -STOP_BAND_HZ) - loop.model.loss_db[c];
         loop.model.sections(STOP_BAND_HZ);
-        for (c = 0; c < CODES; c++) begin
-            below = loop.model.loss_at(c, STOP_BAND_HZ) - loop.model.loss_db[c];
-            if (below < rejection[c])
-                rejection[c] = below;
-        end
-        foreach (in_band[i]) begin
-            offset = in_band[i];
-            loop.model.sections(offset);
-            for (c = 0; c < CODES; c++) begin
-                above = loop.model.s11_at(c, offset);
-                if (above > match[c])
-                    match[c] = above;
-            end
-        end
-
-        best = -1;
         for (c = 0; c < CODES; c++)
-            if (rejection[c] >= REJECTION_DB && match[c] <= MATCH_DB)
-                if (best < 0 || loop.model.loss_db[c] < loop.model.loss_db[best])
-                    best = c;
-        if (best < 0)
-            $fatal(1, "model_climb: no code meets the rejection and match rows");
+            rejection_high[c] = loop.model.loss_at(c, STOP_BAND_HZ) - loop.model.loss_db[c];
+        for (c = 0; c < CODES; c++)
+            band_of(c);
 
-        // the logic from every start code
+        // the logic from every start code, then from the reset code
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
-        unfinished = 0;
-        worst_gap  = 0.0;
-        worst_miss = 0;
-        target     = loop.model.notch_code + int'(loop.calibration.TRIM_OFFSET);
-        target     = target < 0 ? 0 : target > CODES - 1 ? CODES - 1 : target;
+        unfinished_climbs = 0;
         for (c = 0; c < CODES; c++) begin
             climb(c, ended);
             final_code[c] = ended;
             if (ended < 0) begin
-                unfinished++;
+                unfinished_climbs++;
                 $display("model_climb: the climb from code %0d did not finish", c);
-            end else begin
-                gap = loop.model.loss_db[ended] - loop.model.loss_db[best];
-                if (gap > worst_gap)
-                    worst_gap = gap;
-                if ((ended > target ? ended - target : target - ended) > worst_miss)
-                    worst_miss = ended > target ? ended - target : target - ended;
             end
         end
         climb(RESET_CODE, trimmed);
 
+        if (!$value$plusargs("table=%s", table_path))
+            table_path = "code_table.txt";
+        fd = $fopen(table_path, "w");
+        if (fd == 0)
+            $fatal(1, "model_climb: cannot write %s", table_path);
+        $fdisplay(fd, "code loss_db rejection_350_db rejection_450_db s11_db bandwidth_mhz centre_mhz notch_mv level_v climb_end");
+        for (c = 0; c < CODES; c++)
+            $fdisplay(fd, "%0d %.4f %.3f %.3f %.3f %.4f %.4f %.4f %.5f %0d", c, loop.model.loss_db[c],
+                      rejection_low[c], rejection_high[c], match[c], 1e-6 * bandwidth_hz[c],
+                      1e-6 * centre_hz[c], 1e3 * loop.model.amplitude[c], loop.model.level[c],
+                      final_code[c]);
+        $fclose(fd);
+
         $display("notch_code = %0d", loop.model.notch_code);
-        $display("best_code = %0d", best);
+        $display("trim_offset = %0d", int'(loop.calibration.TRIM_OFFSET));
         $display("trimmed_code = %0d", trimmed);
-        $display("best_loss_db = %.4f", loop.model.loss_db[best]);
         if (trimmed >= 0) begin
             $display("trimmed_loss_db = %.4f", loop.model.loss_db[trimmed]);
-            $display("trimmed_rejection_db = %.4f", rejection[trimmed]);
-            $display("trimmed_s11_db = %.4f", match[trimmed]);
             $display("oob_iip3_50_dbm = %.4f", loop.model.oob_iip3_dbm(trimmed, 50e6));
             $display("oob_iip3_100_dbm = %.4f", loop.model.oob_iip3_dbm(trimmed, 100e6));
         end
-        $display("trim_loss_gap_db = %.4f", worst_gap);
-        $display("climb_code_error = %0d", worst_miss);
-        $display("unfinished_climbs = %0d", unfinished);
-        for (c = 0; c < CODES; c++)
-            $display("code %0d: loss %.4f dB, rejection %.2f dB, s11 %.2f dB, amplitude %.3f mV, level %.4f V, climb ends on %0d",
-                     c, loop.model.loss_db[c], rejection[c], match[c], 1e3 * loop.model.amplitude[c],
-                     loop.model.level[c], final_code[c]);
-        if (unfinished > 0 || trimmed < 0)
-            $fatal(1, "model_climb: %0d climbs did not finish", unfinished + (trimmed < 0));
+        $display("unfinished_climbs = %0d", unfinished_climbs);
+        if (unfinished_climbs > 0 || trimmed < 0)
+            $fatal(1, "model_climb: %0d climbs did not finish", unfinished_climbs + (trimmed < 0));
         $finish;
     end
-
 
 endmodule

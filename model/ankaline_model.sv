@@ -300,6 +300,204 @@ module ankaline_model (
         end
     endfunction
 
+    // ------------------------------------------------------------ chain solve
+    // The nodes in their order RF_IN, T1, A, B, T2, RF_OUT couple only their
+    // neighbours, and the coil nodes carry no section, so each harmonic of
+    // T1 and T2 is folded into its two neighbours first. The chain RF_IN, A,
+    // B, RF_OUT is then solved by block elimination, one h x h inverse a
+    // node, which costs a few times less than eliminating the whole matrix.
+    localparam int CHAIN = 4;
+    int  chain_node[CHAIN] = '{RF_IN, NODE_A, NODE_B, RF_OUT};
+    real inv_r[CHAIN][MAX_H][MAX_H], inv_i[CHAIN][MAX_H][MAX_H];
+    real blk_r[MAX_H][MAX_H], blk_i[MAX_H][MAX_H];
+    real mul_r[MAX_H][MAX_H], mul_i[MAX_H][MAX_H];
+    real chain_r[CHAIN][MAX_H], chain_i[CHAIN][MAX_H];
+
+    // inv[slot] = blk^-1 by Gauss-Jordan with partial pivoting; blk is lost
+    function automatic void invert(input int slot, input int h);
+        int  r, c, k, best;
+        real big, mag, pr, pi_, fr, fi, tr, ti;
+        for (r = 0; r < h; r++)
+            for (c = 0; c < h; c++) begin
+                inv_r[slot][r][c] = (r == c) ? 1.0 : 0.0;
+                inv_i[slot][r][c] = 0.0;
+            end
+        for (k = 0; k < h; k++) begin
+            best = k;
+            big  = 0.0;
+            for (r = k; r < h; r++) begin
+                mag = blk_r[r][k] * blk_r[r][k] + blk_i[r][k] * blk_i[r][k];
+                if (mag > big) begin
+                    big  = mag;
+                    best = r;
+                end
+            end
+            if (big == 0.0)
+                $fatal(1, "ankaline_model: singular node equations");
+            if (best != k)
+                for (c = 0; c < h; c++) begin
+                    tr = blk_r[k][c]; blk_r[k][c] = blk_r[best][c]; blk_r[best][c] = tr;
+                    ti = blk_i[k][c]; blk_i[k][c] = blk_i[best][c]; blk_i[best][c] = ti;
+                    tr = inv_r[slot][k][c]; inv_r[slot][k][c] = inv_r[slot][best][c]; inv_r[slot][best][c] = tr;
+                    ti = inv_i[slot][k][c]; inv_i[slot][k][c] = inv_i[slot][best][c]; inv_i[slot][best][c] = ti;
+                end
+            pr  = cre_div(1.0, 0.0, blk_r[k][k], blk_i[k][k]);
+            pi_ = cim_div(1.0, 0.0, blk_r[k][k], blk_i[k][k]);
+            // columns left of k hold the identity already
+            for (c = k; c < h; c++) begin
+                tr = blk_r[k][c] * pr - blk_i[k][c] * pi_;
+                ti = blk_r[k][c] * pi_ + blk_i[k][c] * pr;
+                blk_r[k][c] = tr;
+                blk_i[k][c] = ti;
+            end
+            for (c = 0; c < h; c++) begin
+                tr = inv_r[slot][k][c] * pr - inv_i[slot][k][c] * pi_;
+                ti = inv_r[slot][k][c] * pi_ + inv_i[slot][k][c] * pr;
+                inv_r[slot][k][c] = tr;
+                inv_i[slot][k][c] = ti;
+            end
+            for (r = 0; r < h; r++)
+                if (r != k && (blk_r[r][k] != 0.0 || blk_i[r][k] != 0.0)) begin
+                    fr = blk_r[r][k];
+                    fi = blk_i[r][k];
+                    for (c = k; c < h; c++) begin
+                        blk_r[r][c] -= fr * blk_r[k][c] - fi * blk_i[k][c];
+                        blk_i[r][c] -= fr * blk_i[k][c] + fi * blk_r[k][c];
+                    end
+                    for (c = 0; c < h; c++) begin
+                        inv_r[slot][r][c] -= fr * inv_r[slot][k][c] - fi * inv_i[slot][k][c];
+                        inv_i[slot][r][c] -= fr * inv_i[slot][k][c] + fi * inv_r[slot][k][c];
+                    end
+                end
+        end
+    endfunction
+
+    // Fold coil node t into its neighbours p and q, harmonic by harmonic
+    function automatic void fold(input int t, input int p, input int q, input int h);
+        int  i, x, y, nx[2];
+        real dr, di, ar, ai, br, bi;
+        nx[0] = p;
+        nx[1] = q;
+        for (i = 0; i < h; i++) begin
+            dr = mat_r[t * h + i][t * h + i];
+            di = mat_i[t * h + i][t * h + i];
+            for (x = 0; x < 2; x++) begin
+                // a = Y(x, t) / Y(t, t)
+                ar = cre_div(mat_r[nx[x] * h + i][t * h + i], mat_i[nx[x] * h + i][t * h + i], dr, di);
+                ai = cim_div(mat_r[nx[x] * h + i][t * h + i], mat_i[nx[x] * h + i][t * h + i], dr, di);
+                for (y = 0; y < 2; y++) begin
+                    br = mat_r[t * h + i][nx[y] * h + i];
+                    bi = mat_i[t * h + i][nx[y] * h + i];
+                    mat_r[nx[x] * h + i][nx[y] * h + i] -= ar * br - ai * bi;
+                    mat_i[nx[x] * h + i][nx[y] * h + i] -= ar * bi + ai * br;
+                end
+                rhs_r[nx[x] * h + i] -= ar * rhs_r[t * h + i] - ai * rhs_i[t * h + i];
+                rhs_i[nx[x] * h + i] -= ar * rhs_i[t * h + i] + ai * rhs_r[t * h + i];
+            end
+        end
+    endfunction
+
+    // Voltage of coil node t from its neighbours, after the chain is solved
+    function automatic void unfold(input int t, input int p, input int q, input int h);
+        int  i;
+        real sr, si;
+        for (i = 0; i < h; i++) begin
+            sr = rhs_r[t * h + i];
+            si = rhs_i[t * h + i];
+            sr -= mat_r[t * h + i][p * h + i] * rhs_r[p * h + i] - mat_i[t * h + i][p * h + i] * rhs_i[p * h + i];
+            si -= mat_r[t * h + i][p * h + i] * rhs_i[p * h + i] + mat_i[t * h + i][p * h + i] * rhs_r[p * h + i];
+            sr -= mat_r[t * h + i][q * h + i] * rhs_r[q * h + i] - mat_i[t * h + i][q * h + i] * rhs_i[q * h + i];
+            si -= mat_r[t * h + i][q * h + i] * rhs_i[q * h + i] + mat_i[t * h + i][q * h + i] * rhs_r[q * h + i];
+            rhs_r[t * h + i] = cre_div(sr, si, mat_r[t * h + i][t * h + i], mat_i[t * h + i][t * h + i]);
+            rhs_i[t * h + i] = cim_div(sr, si, mat_r[t * h + i][t * h + i], mat_i[t * h + i][t * h + i]);
+        end
+    endfunction
+
+    // Solves the switched ladder; the answer replaces rhs, as eliminate does.
+    function automatic void solve_chain(input int h);
+        int  k, r, c, j, now, prev, next;
+        real ar, ai, sr, si;
+
+        fold(T1, RF_IN, NODE_A, h);
+        fold(T2, NODE_B, RF_OUT, h);
+
+        // forward: S_k = D_k - L_k S_k-1^-1 U_k-1, y_k = r_k - L_k S_k-1^-1 y_k-1
+        for (k = 0; k < CHAIN; k++) begin
+            now = chain_node[k];
+            for (r = 0; r < h; r++) begin
+                for (c = 0; c < h; c++) begin
+                    blk_r[r][c] = mat_r[now * h + r][now * h + c];
+                    blk_i[r][c] = mat_i[now * h + r][now * h + c];
+                end
+                chain_r[k][r] = rhs_r[now * h + r];
+                chain_i[k][r] = rhs_i[now * h + r];
+            end
+            if (k > 0) begin
+                prev = chain_node[k - 1];
+                // mul = L_k S_k-1^-1
+                for (r = 0; r < h; r++)
+                    for (c = 0; c < h; c++) begin
+                        mul_r[r][c] = 0.0;
+                        mul_i[r][c] = 0.0;
+                    end
+                for (r = 0; r < h; r++)
+                    for (j = 0; j < h; j++) begin
+                        ar = mat_r[now * h + r][prev * h + j];
+                        ai = mat_i[now * h + r][prev * h + j];
+                        if (ar != 0.0 || ai != 0.0)
+                            for (c = 0; c < h; c++) begin
+                                mul_r[r][c] += ar * inv_r[k - 1][j][c] - ai * inv_i[k - 1][j][c];
+                                mul_i[r][c] += ar * inv_i[k - 1][j][c] + ai * inv_r[k - 1][j][c];
+                            end
+                    end
+                for (r = 0; r < h; r++) begin
+                    for (j = 0; j < h; j++) begin
+                        for (c = 0; c < h; c++) begin
+                            ar = mat_r[prev * h + j][now * h + c];
+                            ai = mat_i[prev * h + j][now * h + c];
+                            if (ar != 0.0 || ai != 0.0) begin
+                                blk_r[r][c] -= mul_r[r][j] * ar - mul_i[r][j] * ai;
+                                blk_i[r][c] -= mul_r[r][j] * ai + mul_i[r][j] * ar;
+                            end
+                        end
+                        chain_r[k][r] -= mul_r[r][j] * chain_r[k - 1][j] - mul_i[r][j] * chain_i[k - 1][j];
+                        chain_i[k][r] -= mul_r[r][j] * chain_i[k - 1][j] + mul_i[r][j] * chain_r[k - 1][j];
+                    end
+                end
+            end
+            invert(k, h);
+        end
+
+        // back: x_k = S_k^-1 (y_k - U_k x_k+1)
+        for (k = CHAIN - 1; k >= 0; k--) begin
+            now = chain_node[k];
+            if (k < CHAIN - 1) begin
+                next = chain_node[k + 1];
+                for (r = 0; r < h; r++)
+                    for (c = 0; c < h; c++) begin
+                        ar = mat_r[now * h + r][next * h + c];
+                        ai = mat_i[now * h + r][next * h + c];
+                        if (ar != 0.0 || ai != 0.0) begin
+                            chain_r[k][r] -= ar * rhs_r[next * h + c] - ai * rhs_i[next * h + c];
+                            chain_i[k][r] -= ar * rhs_i[next * h + c] + ai * rhs_r[next * h + c];
+                        end
+                    end
+            end
+            for (r = 0; r < h; r++) begin
+                sr = 0.0;
+                si = 0.0;
+                for (c = 0; c < h; c++) begin
+                    sr += inv_r[k][r][c] * chain_r[k][c] - inv_i[k][r][c] * chain_i[k][c];
+                    si += inv_r[k][r][c] * chain_i[k][c] + inv_i[k][r][c] * chain_r[k][c];
+                end
+                rhs_r[now * h + r] = sr;
+                rhs_i[now * h + r] = si;
+            end
+        end
+        unfold(T1, RF_IN, NODE_A, h);
+        unfold(T2, NODE_B, RF_OUT, h);
+    endfunction
+
     // Node voltages for a source of 1 V open circuit behind source_ohms at
     // rf_in. With switched = 0 every switch is open and only the
     // fundamental is kept; calibration = 1 puts the preamplifier's enabled
@@ -381,7 +579,10 @@ module ankaline_model (
         end
 
         rhs_r[driven * h + (switched ? harmonics_k : 0)] = 1.0 / source_ohms;
-        eliminate(size);
+        if (switched)
+            solve_chain(h);
+        else
+            eliminate(size);
         for (node = 0; node < NODES; node++) begin
             volt_r[node] = rhs_r[node * h + (switched ? harmonics_k : 0)];
             volt_i[node] = rhs_i[node * h + (switched ? harmonics_k : 0)];
@@ -404,6 +605,14 @@ module ankaline_model (
         ladder(bank_code, offset, 1'b1, 1'b0);
         return magnitude_db(2.0 * volt_r[RF_IN] - 1.0, 2.0 * volt_i[RF_IN]);
     endfunction
+
+    // Both from one solve
+    task automatic response_at(input int bank_code, input real offset,
+                               output real loss, output real s11);
+        ladder(bank_code, offset, 1'b1, 1'b0);
+        loss = -magnitude_db(2.0 * volt_r[RF_OUT], 2.0 * volt_i[RF_OUT]);
+        s11  = magnitude_db(2.0 * volt_r[RF_IN] - 1.0, 2.0 * volt_i[RF_IN]);
+    endtask
 
     function automatic void sections(input real offset);
         section_admittance(SHUNT, offset, 0.0);

@@ -262,3 +262,106 @@ def test_filter_bench_fails_on_a_broken_model(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "icarus", lambda folder, arguments, log: "model output cut short\n")
     assert model.main(["filter"]) == 1
     assert "filter" not in ran
+
+
+# ---------------------------------------------------------------- code table
+def code_rows(changes=None):
+    """A table whose loss falls to code 4 and whose notch sits at code 20.
+
+    Every code holds every row unless changes say otherwise; each change
+    maps a code to the column values it replaces.
+    """
+    rows = []
+    for code in range(32):
+        row = {"code": code, "loss_db": 6.0 + 0.1 * abs(code - 4), "rejection_350_db": 35.0,
+               "rejection_450_db": 36.0, "s11_db": -12.0, "bandwidth_mhz": 12.0,
+               "centre_mhz": 401.0, "notch_mv": 14.0 + 8.0 * abs(code - 20), "level_v": 0.3,
+               "climb_end": 20}
+        row.update((changes or {}).get(code, {}))
+        rows.append(row)
+    return rows
+
+
+def write_table(path, rows, columns=model.TABLE_COLUMNS):
+    lines = [" ".join(columns)]
+    lines += [" ".join(str(row[name]) for name in columns) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_best_code_is_the_lowest_loss_code_holding_every_row(tmp_path):
+    table = model.read_code_table(write_table(tmp_path / "table.txt", code_rows()))
+    assert model.best_code(table) == 4
+    figures = model.trim_figures(table, trimmed=20, notch=20, trim_offset=0)
+    assert figures["best_code"] == 4
+    assert figures["trim_loss_gap_db"] == pytest.approx(1.6)
+    assert figures["climb_code_error"] == 0
+    assert figures["window_failures"] == 3
+    assert figures["notch_position_codes"] == pytest.approx(20.0)
+
+
+def test_best_code_skips_a_code_that_misses_only_the_bandwidth(tmp_path):
+    for width, centre in ((18.5, 401.0), (7.5, 401.0), (12.0, 404.5), (12.0, 395.5)):
+        rows = code_rows({4: {"bandwidth_mhz": width, "centre_mhz": centre}})
+        table = model.read_code_table(write_table(tmp_path / "table.txt", rows))
+        assert model.best_code(table) in (3, 5)
+        decibels, megahertz = model.row_margins(table)
+        assert decibels[4] > 0 > megahertz[4]
+
+
+@pytest.mark.parametrize("low, high", [(22.0, 36.0), (36.0, 22.0)])
+def test_rejection_on_either_side_rules_a_code_out(tmp_path, low, high):
+    rows = code_rows({code: {"rejection_350_db": low, "rejection_450_db": high}
+                        for code in range(0, 8)})
+    table = model.read_code_table(write_table(tmp_path / "table.txt", rows))
+    assert model.best_code(table) == 8
+    decibels, _ = model.row_margins(table)
+    assert decibels[5] == pytest.approx(-8.0)
+
+
+def test_window_about_the_calibrated_code(tmp_path):
+    rows = code_rows({19: {"s11_db": -6.5}})
+    table = model.read_code_table(write_table(tmp_path / "table.txt", rows))
+    figures = model.trim_figures(table, trimmed=5, notch=20, trim_offset=-15)
+    assert figures["window_failures"] == 0
+    assert figures["window_gap_db"] == pytest.approx(0.2)
+    assert figures["window_margin_db"] == pytest.approx(5.0)
+    assert figures["window_margin_mhz"] == pytest.approx(3.0)
+    # the climbs end on the notch, fifteen codes above the target
+    assert figures["climb_code_error"] == 15
+    assert model.trim_figures(table, trimmed=20, notch=20, trim_offset=0)["window_margin_db"] == \
+        pytest.approx(-0.5)
+    # a calibrated code at the end of the range has one neighbour
+    assert model.trim_figures(table, trimmed=0, notch=20, trim_offset=0)["window_failures"] >= 1
+
+
+def test_notch_between_codes(tmp_path):
+    rows = code_rows({code: {"notch_mv": float(np.hypot(10.0, 12.0 * (code - 20.3)))}
+                        for code in range(32)})
+    table = model.read_code_table(write_table(tmp_path / "table.txt", rows))
+    figures = model.trim_figures(table, trimmed=20, notch=20, trim_offset=0)
+    assert figures["notch_position_codes"] == pytest.approx(20.3, abs=1e-6)
+    assert figures["notch_offset_codes"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_garbled_code_tables_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        model.read_code_table(tmp_path / "none.txt")
+    rows = code_rows()
+    columns = list(model.TABLE_COLUMNS)
+    columns[2], columns[3] = columns[3], columns[2]
+    with pytest.raises(MeasurementError, match="header"):
+        model.read_code_table(write_table(tmp_path / "swapped.txt", rows, columns))
+    with pytest.raises(MeasurementError, match="codes 0 to 31"):
+        model.read_code_table(write_table(tmp_path / "short.txt", rows[:31]))
+    with pytest.raises(MeasurementError, match="not a number"):
+        model.read_code_table(write_table(tmp_path / "word.txt",
+                                          code_rows({7: {"s11_db": "low"}})))
+    with pytest.raises(MeasurementError, match="not finite"):
+        model.read_code_table(write_table(tmp_path / "nan.txt",
+                                          code_rows({7: {"bandwidth_mhz": "nan"}})))
+    with pytest.raises(MeasurementError, match="climb ends"):
+        model.read_code_table(write_table(tmp_path / "end.txt", code_rows({3: {"climb_end": 32}})))
+    nowhere = code_rows({code: {"s11_db": -3.0} for code in range(32)})
+    with pytest.raises(MeasurementError, match="no code holds"):
+        model.best_code(model.read_code_table(write_table(tmp_path / "none_hold.txt", nowhere)))

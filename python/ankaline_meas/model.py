@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .calibrate import notch_position
 from .wrdata import MeasurementError, read_wrdata
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -381,6 +382,92 @@ def offset_figure(path, supply, period=40e-9, first_edge=10e-9):
     return (trip_up + trip_down) / 2, trip_up - trip_down
 
 
+# ---------------------------------------------------------------- code table
+TABLE_COLUMNS = ("code", "loss_db", "rejection_350_db", "rejection_450_db", "s11_db",
+                 "bandwidth_mhz", "centre_mhz", "notch_mv", "level_v", "climb_end")
+REJECTION_DB  = 30.0
+MATCH_DB      = -7.0
+BANDWIDTH_MHZ = (8.0, 18.0)
+CENTRE_MHZ    = (396.0, 404.0)
+TRIM_LOSS_DB  = 0.5
+
+
+def read_code_table(path):
+    """The model's figures at every code, columns by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != TABLE_COLUMNS:
+        raise MeasurementError(f"{path.name} does not start with the header {' '.join(TABLE_COLUMNS)}")
+    rows = read_table(path, len(TABLE_COLUMNS))
+    if len(rows) != CODES or list(rows[:, 0]) != list(range(CODES)):
+        raise MeasurementError(f"{path.name} does not hold codes 0 to {CODES - 1} in turn")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path.name} holds a value that is not finite")
+    ends = rows[:, -1]
+    if np.any(ends != np.round(ends)) or np.any((ends < 0) | (ends >= CODES)):
+        raise MeasurementError(f"{path.name}: a climb ends outside codes 0 to {CODES - 1}")
+    return {name: rows[:, index] for index, name in enumerate(TABLE_COLUMNS)}
+
+
+def row_margins(table):
+    """Each code's smallest margin to the filter rows, in dB and in MHz.
+
+    Rejection on both sides and S11 give the margin in dB, bandwidth and
+    centre the one in MHz. A code holds every row when neither is negative.
+    """
+    decibels = np.minimum.reduce([table["rejection_350_db"] - REJECTION_DB,
+                                  table["rejection_450_db"] - REJECTION_DB,
+                                  MATCH_DB - table["s11_db"]])
+    megahertz = np.minimum.reduce([table["bandwidth_mhz"] - BANDWIDTH_MHZ[0],
+                                   BANDWIDTH_MHZ[1] - table["bandwidth_mhz"],
+                                   table["centre_mhz"] - CENTRE_MHZ[0],
+                                   CENTRE_MHZ[1] - table["centre_mhz"]])
+    return decibels, megahertz
+
+
+def best_code(table):
+    """Lowest-loss code at which the model holds every filter row."""
+    decibels, megahertz = row_margins(table)
+    holding = np.nonzero((decibels >= 0) & (megahertz >= 0))[0]
+    if not len(holding):
+        raise MeasurementError("no code holds every filter row on the model")
+    return int(holding[np.argmin(table["loss_db"][holding])])
+
+
+def trim_figures(table, trimmed, notch, trim_offset):
+    """Trim gap, climb error, the window about the calibrated code and the notch position.
+
+    The gap is the worst over the climbs from every start code, never below
+    zero. The window is the calibrated code and both its neighbours: each
+    must hold every row within TRIM_LOSS_DB of the best code, and a
+    neighbour beyond the code range counts as a miss.
+    """
+    loss = table["loss_db"]
+    best = best_code(table)
+    ends = table["climb_end"].astype(int)
+    target = min(max(notch + trim_offset, 0), CODES - 1)
+    decibels, megahertz = row_margins(table)
+    window = [code for code in (trimmed - 1, trimmed, trimmed + 1) if 0 <= code < CODES]
+    failures = 3 - len(window) + sum(
+        1 for code in window
+        if decibels[code] < 0 or megahertz[code] < 0 or loss[code] - loss[best] > TRIM_LOSS_DB)
+    position = notch_position(table["notch_mv"])
+    return {
+        "best_code": best,
+        "best_loss_db": float(loss[best]),
+        "trim_loss_gap_db": max(0.0, float(np.max(loss[ends] - loss[best]))),
+        "climb_code_error": int(np.max(np.abs(ends - target))),
+        "window_failures": failures,
+        "window_margin_db": float(np.min(decibels[window])),
+        "window_margin_mhz": float(np.min(megahertz[window])),
+        "window_gap_db": float(np.max(loss[window]) - loss[best]),
+        "notch_position_codes": position,
+        "notch_offset_codes": abs(position - round(position)),
+    }
+
+
 # ---------------------------------------------------------------- pipeline
 def icarus(folder, arguments, log_name):
     """Compile the model, the logic and model_climb.sv, run them, return stdout."""
@@ -437,16 +524,20 @@ def calibrate(folder, header, cells, supply, climb_only=False):
 
     (folder / "model.params").write_text(parameters(folder, detector, offset))
     arguments = ["+model=model.params"] + (["+climb_only"] if climb_only else [])
+    table = folder / "code_table.txt"
+    table.unlink(missing_ok=True)
     figures = printed_figures(icarus(folder, arguments, "model_climb.log"))
     expected = ["notch_code", "trimmed_code", "trimmed_loss_db"]
     if not climb_only:
-        expected += ["best_code", "best_loss_db", "trim_loss_gap_db", "climb_code_error",
-                     "oob_iip3_50_dbm", "oob_iip3_100_dbm"]
+        expected += ["trim_offset", "oob_iip3_50_dbm", "oob_iip3_100_dbm"]
     missing = [name for name in expected if name not in figures]
     if missing:
         raise MeasurementError(f"the model printed no {', '.join(missing)}; see model_climb.log")
     if not 0 <= figures["trimmed_code"] < CODES:
         raise MeasurementError(f"the model's calibration ended on code {figures['trimmed_code']}")
+    if not climb_only:
+        figures.update(trim_figures(read_code_table(table), int(figures["trimmed_code"]),
+                                    int(figures["notch_code"]), int(figures["trim_offset"])))
     figures.update({
         "front_end_decisions": correct,
         "front_end_margin_mv": 1e3 * margin,
