@@ -28,8 +28,9 @@ NOTE = ("noise: nf_db is an estimate at 400 MHz, .noise of the filter's linear e
         "model loses there, plus the four-path folding excess of a periodic analysis with "
         "ideal switches, since ngspice has no periodic noise analysis; it leaves out the "
         "switches' channel noise while they turn on and off, clock and driver jitter, noise "
-        "coupled through the switch gates, and any noise of the bank switches and the "
-        "preamplifier input beyond their thermal share")
+        "coupled through the switch gates, any noise of the bank switches and the "
+        "preamplifier input beyond their thermal share, and the model's own loss error "
+        "against the transistors")
 
 
 # ---------------------------------------------------------------- parameter file
@@ -318,10 +319,12 @@ def fitted(parameters, code, target_db, kelvin):
 def folding_excess(parameters, code, kelvin, nodes=QUADRATURE):
     """Periodic over linear noise figure of the ideal-switch filter at equal loss.
 
-    The linear form is fitted to the switched form's own loss, so the excess
-    holds only what the loss does not: at 290 K a passive network's noise
-    factor is its available loss, and what remains is where the harmonics'
-    power is spent, in the switches at the corner or in the 290 K ends.
+    The linear form is fitted to the switched form's insertion loss, so the
+    loss itself cancels. At 290 K a passive network's noise factor is its
+    available loss, so what remains is the switched form's poorer output
+    match, which lowers its available loss, and the share of the harmonics'
+    power that is spent in the 290 K ends rather than in the switches at the
+    corner's temperature.
     """
     switched = equivalent(parameters, code, 0.0, switched=True)
     coarse = response(parameters, *switched, kelvin, nodes)
@@ -385,7 +388,9 @@ def estimate(parameters, code, model_loss_db, kelvin, deck_values, nodes=QUADRAT
     """Figures of the estimate from the parameters and the deck's .noise results.
 
     deck_values(elements) runs the deck on the fitted equivalent and returns
-    its nf_lti_db and ladder_loss_db.
+    its nf_lti_db and ladder_loss_db. The model gives insertion loss only, so
+    the equivalent is fitted to that, and the folding excess carries the
+    difference in output match between the linear and switched forms.
     """
     scale, elements, linear = fitted(parameters, code, model_loss_db, kelvin)
     values = deck_values(elements)
