@@ -73,10 +73,11 @@ module ankaline_cal (
     assign behind_valid = step_up ? (current != 5'd0) : (current != 5'd31);
 
     // ------------------------------------------------------------ trim
-    // The lowest-loss code less the notch code, chosen at typical and used
-    // unchanged at every corner, since the chip cannot know its corner.
-    // benches/filter.sp applies the same constant (trim_offset).
-    localparam logic signed [3:0] TRIM_OFFSET = 4'sd0;
+    // The calibrated code less the notch code, one constant for every
+    // corner, since the chip cannot know its corner. The notch lies four
+    // codes above a code whose neighbours both hold every filter row within
+    // 0.5 dB of the best code, at each of the four corners.
+    localparam logic signed [3:0] TRIM_OFFSET = -4'sd4;
 
     logic signed [6:0] trimmed;
     logic        [4:0] final_code;

@@ -3,18 +3,17 @@
 # Datasheet plots from the sign-off run folders
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .filter import LATE_START_S, TONES_MHZ, WINDOW_S, clip, phasors
+from .model import best_code, read_code_table, row_margins
 from .wrdata import MeasurementError, read_wrdata
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-CODE_LINE = re.compile(r"^code (\d+): loss ([-\d.]+) dB, rejection ([-\d.]+) dB, s11 ([-\d.]+) dB, "
-                       r"amplitude ([-\d.]+) mV")
+CORNERS    = ("tt", "ss_hot", "ss_cold", "ff_cold")
+RESET_CODE = 16
 
 
 # ---------------------------------------------------------------- readers
@@ -28,18 +27,6 @@ def responses(path):
     s21 = 20 * np.log10(np.abs(2 * rf_out / carried))
     s11 = 20 * np.log10(np.abs(2 * rf_in / carried - 1))
     return np.asarray(TONES_MHZ), s21, s11
-
-
-def code_table(path):
-    """Loss, rejection, S11 and pilot amplitude against code from model_climb.log."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    rows = [[float(value) for value in match.groups()]
-            for match in map(CODE_LINE.match, path.read_text().splitlines()) if match]
-    if len(rows) != 32 or [int(row[0]) for row in rows] != list(range(32)):
-        raise MeasurementError(f"{path}: the 32 code lines are missing or out of order")
-    return np.array(rows)
 
 
 def climbs(path):
@@ -75,23 +62,44 @@ def plot_filter(run, output):
 
 
 def plot_codes(run, output):
+    """Model code table at each corner: notch sweep, loss and the worse rejection.
+
+    Filled markers are the codes that hold every filter row, the ring the
+    best code, the cross the calibrated code (where the climb from the
+    reset code ends).
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
+    figure, (notch, loss, rejection) = plt.subplots(3, 1, figsize=(6.4, 8.0), sharex=True)
     for corner in CORNERS:
-        table = code_table(Path(run) / "model" / corner / "model_climb.log")
-        upper.plot(table[:, 0], table[:, 4], marker="o", markersize=3, label=corner)
-        lower.plot(table[:, 0], table[:, 1], marker="o", markersize=3, label=corner)
-    upper.set_ylabel("Pilot at rf_in (mV peak)")
-    lower.set_ylabel("Insertion loss (dB)")
-    lower.set_xlabel("Bank code")
-    lower.set_ylim(5, 14)
-    upper.legend(fontsize=8)
-    upper.grid(alpha=0.3)
-    lower.grid(alpha=0.3)
-    figure.suptitle("Model: notch sweep with the switches open, and loss in operation", fontsize=10)
+        folder = Path(run) / "model" / corner
+        table = read_code_table(folder / "code_table.txt")
+        codes = table["code"]
+        decibels, megahertz = row_margins(table)
+        held = (decibels >= 0) & (megahertz >= 0)
+        worse = np.minimum(table["rejection_350_db"], table["rejection_450_db"])
+        line, = loss.plot(codes, table["loss_db"], linewidth=1, label=corner)
+        colour = line.get_color()
+        loss.plot(codes[held], table["loss_db"][held], "o", markersize=4, color=colour)
+        best = best_code(table)
+        loss.plot(best, table["loss_db"][best], "o", markersize=10, fillstyle="none", color=colour)
+        calibrated = int(table["climb_end"][RESET_CODE])
+        loss.plot(calibrated, table["loss_db"][calibrated], "x", markersize=9, color=colour)
+        notch.plot(codes, table["notch_mv"], marker="o", markersize=3, color=colour, label=corner)
+        rejection.plot(codes, worse, marker="o", markersize=3, color=colour)
+    notch.set_ylabel("Pilot at rf_in (mV peak)")
+    loss.set_ylabel("Insertion loss (dB)")
+    loss.set_ylim(5, 12)
+    rejection.set_ylabel("Rejection, worse side (dB)")
+    rejection.set_ylim(15, 45)
+    rejection.axhline(30, color="grey", linestyle=":")
+    rejection.set_xlabel("Bank code")
+    notch.legend(fontsize=8)
+    for axis in (notch, loss, rejection):
+        axis.grid(alpha=0.3)
+    figure.suptitle("Model: notch with the switches open, and the filter at every code", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 
@@ -126,7 +134,7 @@ def main(argv=None):
     run, doc = Path(argv[0]), Path(argv[1])
     try:
         plot_filter(run, doc / "filter_corners.png")
-        plot_codes(run, doc / "notch_sweep.png")
+        plot_codes(run, doc / "code_table.png")
         plot_climb(run, doc / "climb.png")
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
