@@ -19,9 +19,10 @@ Ankaline climb from three codes above the notch, then the multitone
 .include ../../spice/ankaline.spice
 
 * ---------------------------------------------------------------- settings
-* The notch at typical is code 11 (calibrate bench sweep).
+* The notch at typical is code 23 (calibrate bench sweep); the climb
+* starts three codes above it and ends four codes below it.
 .param   vdd        = 1.8
-.csparam start_code = 14
+.csparam start_code = 26
 .csparam settle     = 1.3u
 
 * -15 dBm available from 50 ohm is 112.5 mV peak open circuit.

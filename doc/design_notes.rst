@@ -1190,3 +1190,39 @@ figure within 0.02 dB or 0.01 MHz, in 13.5 minutes of one core. The
 wrdata file needs twelve digits here, because ngspice takes steps under
 10 fs once the clock starts and eight digits printed two of them as one
 instant.
+
+26. Best code over every filter row
+===================================
+
+The model bench took the best code as the lowest-loss code at which the
+model met the rejection and input-match rows only (note 23). At ff_cold
+that named code 6, which is 19.3 MHz wide and centred at 403.0 MHz, so the
+trim gap of 2.44 dB was measured against a code the product may not use
+(design-review finding R26). The best code is now the lowest-loss code at
+which the model holds every filter row: rejection at least 30 dB at 350
+and at 450 MHz, S11 at most -7 dB from 396 to 404 MHz, a -3 dB bandwidth of
+8 to 18 MHz and a centre of 396 to 404 MHz.
+
+For this the model's Icarus run solves the ladder at every code on a 1 MHz
+grid from 385 to 415 MHz and at 350 and 450 MHz, and writes
+``code_table.txt`` into the bench's run folder: loss, both rejections,
+worst S11, bandwidth, centre, the pilot amplitude with the switches open,
+the held detector level, and the code that a climb from that start code
+ends on. ``python/ankaline_meas/model.py`` reads the table, picks the best
+code, and prints the trim gap (the worst over the climbs from every start
+code), the window about the calibrated code (own row trim_window) and the
+notch position between codes (own row notch_position). A band edge beyond
+the grid leaves a bandwidth of 32 MHz, which fails the row.
+
+The switched ladder was solved by Gaussian elimination of the whole
+78-unknown system. It is now folded at the two coil nodes, which carry no
+section, and solved along the chain rf_in, a, b, rf_out with one 13 by 13
+inverse for each node. The figures agree with the old solve to the last
+printed digit, and a solve takes about 0.09 s in Icarus against 0.12 s.
+The grid still costs 33 section computations and 1056 solves, so the
+Icarus part of the model bench takes 104 s at tt against 40 s before.
+
+The tables of the parameter files in ``tests/cases`` (the blocks of
+commit d43de4a) give the same best codes as before at tt, ss_hot and
+ss_cold (5, 8 and 8), and code 12 at ff_cold with a gap of 0.53 dB in place
+of 2.44 dB.

@@ -9,14 +9,14 @@ shunt_driver.sch
 Tapered driver of one one-port switch
 ================================================} -120 -400 0 0 0.4 0.4 {}
 T {Ports} -160 -110 0 0 0.28 0.28 {}
-T {Four inverters, tapered, each twice as wide as in phase_driver,
-so the 300 um switch gate sees the same edges and delay} -120 -190 0 0 0.28 0.28 {}
+T {Four inverters, tapered, each one and a half times as wide as in phase_driver,
+so the 225 um switch gate sees the same edges and delay} -120 -190 0 0 0.28 0.28 {}
 C {devices/ipin.sym} -120 50 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 960 50 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -120 -60 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -120 160 0 1 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=4.8
+W=3.6
 L=0.15
 nf=1
 mult=1
@@ -30,7 +30,7 @@ model=pfet_01v8
 spiceprefix=X}
 T {light load on the phase route} -40 -90 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2
-W=1.68
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -44,9 +44,9 @@ model=nfet_01v8
 spiceprefix=X}
 T {light load on the phase route} -40 180 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M3
-W=9
+W=6.75
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ spiceprefix=X}
 T {weak pull-up delays each rise, so a gap
 of about 85 ps lowers the four-path loss} 220 -100 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 100 0 0 {name=M4
-W=5
+W=3.75
 L=0.15
 nf=1
 mult=1
@@ -73,9 +73,9 @@ model=nfet_01v8
 spiceprefix=X}
 T {taper of three} 220 180 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M5
-W=48
+W=36
 L=0.15
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,9 +87,9 @@ model=pfet_01v8
 spiceprefix=X}
 T {taper of three} 480 -90 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=M6
-W=16
+W=12
 L=0.15
-nf=4
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,9 +101,9 @@ model=nfet_01v8
 spiceprefix=X}
 T {taper of three} 480 180 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M7
-W=156
+W=120
 L=0.15
-nf=26
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,9 +115,9 @@ model=pfet_01v8
 spiceprefix=X}
 T {60 ps rise into the switch gates} 740 -90 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 100 0 0 {name=M8
-W=44
+W=33
 L=0.15
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
