@@ -1226,3 +1226,101 @@ The tables of the parameter files in ``tests/cases`` (the blocks of
 commit d43de4a) give the same best codes as before at tt, ss_hot and
 ss_cold (5, 8 and 8), and code 12 at ff_cold with a gap of 0.53 dB in place
 of 2.44 dB.
+
+27. The calibrated code
+=======================
+
+The calibration stays on the notch with the phases stopped (design-review
+findings R32 and R35). At the d43de4a design the notch lay 0 to 6 codes
+above the best code, a different distance at each corner, so no trim offset
+held the trim gap (note 23). The T-sections were re-synthesised with their
+parasitics, with the one-port switches, the coil, the path capacitors and
+the bank's fixed part as levers, so that one offset puts the calibrated
+code and both its neighbours on codes that hold every filter row within
+0.5 dB of the best code at every corner.
+
+The search ran on the model first, by editing the coil, the one-port
+switch conductance and the path capacitors in the parameter files of
+``tests/cases`` (the blocks of d43de4a) and running the model at the four
+corners on each (scratch runs, not kept). The table gives the trim offsets
+that held the window at all four corners and the thinnest margin among
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter-file change
+     - Offsets holding every corner
+     - Thinnest window margin
+   * - None
+     - none
+     - (no corner pair agrees)
+   * - 28 nH, one-port conductance x2, C1 and C2 x1.15
+     - -4, -3
+     - 0.6 MHz of bandwidth at ff_cold
+   * - The same with conductance x1.5 and 0.15 pF more at rf_in and rf_out
+     - -3
+     - 0.4 dB of rejection at ss_cold
+   * - 28 nH, conductance x2, C1 x1.3, C2 unchanged
+     - none
+     - codes 14 and 15 below the dip hold every row at ff_cold
+   * - 28 nH, conductance x2, C1 x1.15, C2 unchanged
+     - -2
+     - 0.1 MHz of bandwidth at ff_cold
+
+A smaller coil lowers the inverter, so the notch moves up the code range
+and the codes below it that lean on the coil node's resonance (note 23)
+fail the rejection row instead of winning on loss. The one-port switches
+set the stop band at the slow corners. Larger path capacitors narrow the
+fast corner's band, which otherwise breaks the 18 MHz row; C2 must grow with
+C1, or the band at ff_cold stays too wide.
+
+The circuits then followed: a 28 nH coil with 0.70 ohm (Q 100), the path
+capacitors as 32.4 um units (2.12 pF, 1.155 times the 30 um unit, in the
+same counts), and one-port switches with a driver of their own
+(``shunt_driver``, every stage of ``phase_driver`` scaled by the switch
+width, so that its delay and edges match the two-port drivers'). Each
+attempt below is the model bench at the four corners on the schematic
+core (``signoff sim signoff/ankaline.toml model --schematic``), and the
+filter bench where named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Notch position (tt, ss_hot, ss_cold, ff_cold)
+     - Best code
+     - Outcome
+   * - 300 um switches, Cfix 25 um, offset 0
+     - 22.77, 18.71, 18.87, 27.72
+     - 17, 16, 14, 22
+     - Offsets -5 and -4 hold; the notch near the middle between codes
+       leaves the front end 4.7 to 10.7 mV of held difference
+   * - 300 um switches, Cfix 24.7 um, offset -4
+     - 22.94, 18.90, 19.06, 27.94
+     - 17, 16, 16, 22
+     - Gaps 0.17, 0.03, 0.01, 0.32 dB; filter at tt 7.41 dB and
+       14.16 mW, at ff_cold 17.24 MHz
+   * - 225 um switches, Cfix 24.7 um, offset -4 (the design)
+     - 22.95, 18.91, 19.06, 27.95
+     - 18, 16, 14, 22
+     - Gaps 0.09, 0.03, 0.01, 0.31 dB; filter at tt 7.24 dB and
+       11.73 mW, at ss_hot 31.6 dB of rejection
+
+The 25 um fixed part put every notch 0.1 to 0.3 codes below a code; 24.7 um
+(0.031 pF less) moves all four within 0.1 code of one, which restores the
+front end's held difference (own row notch_position, at most 0.25 codes).
+The 300 um switches gave 0.5 to 1 dB more rejection margin at the slow
+corners but 2.4 mW more than the 225 um ones, and 0.1 to 0.2 dB more loss
+from their capacitance at rf_in and rf_out. At 225 um the model's window
+about the calibrated code holds every row with at least 0.86 dB and
+0.73 MHz of margin (ss_cold's S11 at code 14 and ff_cold's bandwidth at
+code 23).
+
+With the shallower slope of the notch at 28 nH (the bank step is 3.2% of
+C_T at the notch instead of 5.2%), neighbouring codes differ less at rf_in
+(about 2 mV against 5 mV at tt), and the transistor calibrate bench's
+smallest decision margin falls from 61.3 to 12.8 mV at typical (11.5 to
+13.2 mV over five mismatch samples, with 300 um switches, which do not
+take part in calibration). That is 3.7 times the comparator offset's one
+sigma (note 11), against the three times the plan asks for.

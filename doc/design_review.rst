@@ -6,8 +6,9 @@ Ankaline design review record
 ===========
 
 Each finding below is a failing case of the Ankaline design, worked as a
-concrete case. R1 to R14 were raised before and during the first cut, and
-R15 to R25 against the first cut on transistors. The table gives the
+concrete case. R1 to R14 were raised before and during the first cut,
+R15 to R25 against the first cut on transistors, and R26 to R35 against
+the corners, the layout and the model. The table gives the
 failing case, its severity, the fix, and the test or run that covers it.
 Rows marked *waits* name a part that is not built yet and stands in
 ``signoff/pending``. Rows marked *pending* have their fix planned and not
@@ -284,6 +285,90 @@ yet in the design.
        netlist with the old one, nine byte for byte; strongarm's two inner
        NAND nodes are now net1 and net2. The phases and startup figures and
        the two-port core's LVS were the same before and after.
+   * - R26
+     - The model bench's best code met rejection and S11 only. At ff_cold
+       it named code 6, 19.3 MHz wide and centred at 403.0 MHz, and the
+       trim gap of 2.44 dB was taken against a code the product may not
+       use.
+     - Misjudges trim_loss
+     - The best code holds every filter row on the model: both
+       rejections, S11, bandwidth 8 to 18 MHz and centre 396 to
+       404 MHz. The bench keeps the table of every code.
+     - ``tests/test_model.py`` (known-answer tables with unequal values on
+       either side, a lowest-loss code that misses only the bandwidth,
+       garbled tables); the model bench's ``code_table.txt`` at every
+       corner; ``make plots`` draws it (design note 26).
+   * - R27
+     - Alternate phases differ in width at the slow corners (0.497 and
+       0.473 ns at ss_hot), so the worst comb image is -21.8 dBc there.
+     - Eats rejection and image margin
+     - The divider's two latches balanced, so the four widths agree
+       within 5 ps.
+     - Own rows width_spread (phases bench) and image (filter bench,
+       image_dbc at most -30 dBc) at every corner; the filter at 48% and
+       52% clock duty (``make filter-duty``).
+   * - R28
+     - The drawn core coupled its paths by 0.17 to 0.30 pF, which cost
+       about 2 dB of rejection at ss_hot.
+     - Eats rejection margin
+     - Each path's routes over its own units and grounded shields
+       between neighbouring paths, at most 50 fF between path nodes.
+     - ``make coupling`` prints the largest path-to-path capacitance of
+       the extraction; rejection at every corner on the extracted core
+       (filter bench).
+   * - R29
+     - The notch was not the filter's best code: the best code lay 6, 0,
+       1 and 2 codes below it at tt, ss_hot, ss_cold and ff_cold.
+     - Blocks trim_loss
+     - Re-synthesis with the parasitics: 28 nH coil, 225 um one-port
+       switches, path capacitors of 32.4 um units, the bank's fixed part
+       at 24.7 um, and a trim offset of -4 (design note 27).
+     - trim_loss at every corner (model bench).
+   * - R30
+     - The noise estimate's ladder lost 6.18 dB at typical where the
+       transistor filter lost 8.01 dB, and the estimate was 6.22 dB.
+     - Understates noise_figure
+     - The linear equivalent is built from the model's parameter file at
+       the calibrated code and carries the model's loss at that code.
+     - The noise bench prints its ladder loss beside the model's and
+       fails when the estimate falls below its own available loss at the
+       corner's temperature; ``tests/test_noise.py`` (design note 28).
+   * - R31
+     - The best code sat one code from a rejection miss at every corner,
+       so a tie or a one-code error broke the rejection row.
+     - Eats rejection margin
+     - A window of three codes about the calibrated code, each holding
+       every row within 0.5 dB of the best, and the notch within a
+       quarter code of a code.
+     - Own rows trim_window and notch_position (model bench) at every
+       corner; rejection at every corner on transistors (filter bench).
+   * - R32
+     - A climb on the running filter's level at rf_out must resolve 0.23
+       to 0.32 mV near its peak, and the pilot lies on its own image.
+     - Would block calibration
+     - Held: the calibration stays on the notch with the phases stopped.
+     - Not applicable while it does.
+   * - R33
+     - Start codes far from the notch clip the preamplifier, so the two
+       codes of a decision tie.
+     - Would stop a climb early
+     - Held: ties step on before the first agreed decision, turning at
+       codes 0 and 31.
+     - The logic bench and calibration_model climb from every start code.
+   * - R34
+     - The second band narrows below 8 MHz at the slow corners with C2
+       fixed.
+     - Would block the second band
+     - Part of C2 switched by the band pin, or at least 9.7 MHz at the
+       slow corners in the 400 MHz band.
+     - Not applicable until the second band is built; the 400 MHz band
+       now gives 12.3 MHz at ss_hot (filter bench, schematic core).
+   * - R35
+     - Six transistor calibrate runs of the running filter would cost 260
+       to 430 core-minutes against CI's 240.
+     - Would break CI's budget
+     - Held: the transistor calibrate bench stays on stopped phases.
+     - CI time in the README.
 
 2. Budgets against the first cut
 ================================
