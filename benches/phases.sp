@@ -113,8 +113,6 @@ let counted = (time[0,points-2] ge window) * (time[1,points-1] le stop)
 let supply = v(vdd)[0]
 let half = supply / 2
 let missing = 0
-let periods = vector(4)
-let widths = vector(4)
 
 * ---------------------------------------------------------------- overlap and gap
 * Each rising gate is paired with the first fall of the gate before it that
@@ -154,39 +152,55 @@ foreach section in two out
 end
 
 * ---------------------------------------------------------------- period and width
-* At half the supply on the input one-port gates, averaged over the window
-foreach k 0 1 2 3
-  let above = v(g_in_{$k}) gt half
-  let steps = above[1,points-1] - above[0,points-2]
-  let count = nint(mean((steps gt 0.5) * counted) * (points - 1))
-  let first = -1
-  let last = -1
-  meas tran first when v(g_in_{$k})=$&half rise=1 td=$&window to=$&stop > /dev/null
-  meas tran last when v(g_in_{$k})=$&half rise=3 td=$&window to=$&stop > /dev/null
-  if first < 0 or last < 0
-    echo "phases: g_in_{$k} rises fewer than three times in the window"
-    let missing = missing + 1
-  else
-    meas tran last when v(g_in_{$k})=$&half rise=$&count td=$&window to=$&stop > /dev/null
-    let width_sum = 0
-    let n = 1
-    while n < count
-      let m = n + 1
-      let rise = -1
-      let next_rise = -1
-      let fall = -1
-      meas tran rise when v(g_in_{$k})=$&half rise=$&n td=$&window to=$&stop > /dev/null
-      meas tran next_rise when v(g_in_{$k})=$&half rise=$&m td=$&window to=$&stop > /dev/null
-      meas tran fall when v(g_in_{$k})=$&half fall=1 td=$&rise to=$&next_rise > /dev/null
-      if rise < 0 or next_rise < 0 or fall < 0
-        let missing = missing + 1
+* At half the supply on the input one-port gates (entries 0 to 3) and the
+* two-port gates (4 to 7), averaged over the window
+let periods = vector(8)
+let widths = vector(8)
+let offset = 0
+foreach section in two
+  foreach k 0 1 2 3
+    let index = offset + $k
+    let above = v(g_{$section}_{$k}) gt half
+    let steps = above[1,points-1] - above[0,points-2]
+    let count = nint(mean((steps gt 0.5) * counted) * (points - 1))
+    let first = -1
+    let last = -1
+    meas tran first when v(g_{$section}_{$k})=$&half rise=1 td=$&window to=$&stop > /dev/null
+    meas tran last when v(g_{$section}_{$k})=$&half rise=3 td=$&window to=$&stop > /dev/null
+    if first < 0 or last < 0
+      echo "phases: g_{$section}_{$k} rises fewer than three times in the window"
+      let missing = missing + 1
+    else
+      meas tran last when v(g_{$section}_{$k})=$&half rise=$&count td=$&window to=$&stop > /dev/null
+      let width_sum = 0
+      let n = 1
+      while n < count
+        let m = n + 1
+        let rise = -1
+        let next_rise = -1
+        let fall = -1
+        meas tran rise when v(g_{$section}_{$k})=$&half rise=$&n td=$&window to=$&stop > /dev/null
+        meas tran next_rise when v(g_{$section}_{$k})=$&half rise=$&m td=$&window to=$&stop > /dev/null
+        meas tran fall when v(g_{$section}_{$k})=$&half fall=1 td=$&rise to=$&next_rise > /dev/null
+        if rise < 0 or next_rise < 0 or fall < 0
+          let missing = missing + 1
+        end
+        let width_sum = width_sum + fall - rise
+        let n = n + 1
       end
-      let width_sum = width_sum + fall - rise
-      let n = n + 1
+      let periods[index] = (last - first) / (count - 1) * 1e9
+      let widths[index] = width_sum / (count - 1) * 1e9
     end
-    let periods[$k] = (last - first) / (count - 1) * 1e9
-    let widths[$k] = width_sum / (count - 1) * 1e9
   end
+  let offset = offset + 4
+end
+
+* Largest minus smallest of the four widths, the worse of the two sections
+let shunt_spread = vecmax(widths[0,3]) - vecmin(widths[0,3])
+let twoport_spread = vecmax(widths[4,7]) - vecmin(widths[4,7])
+let spread = shunt_spread
+if twoport_spread > spread
+  let spread = twoport_spread
 end
 
 * ---------------------------------------------------------------- two-port delay
@@ -194,7 +208,6 @@ end
 * same phase, at half the supply, averaged over the four phases
 let delay_rise = 0
 let delay_fall = 0
-let two_width = 0
 foreach k 0 1 2 3
   let shunt_rise = -1
   let shunt_fall = -1
@@ -210,7 +223,6 @@ foreach k 0 1 2 3
   end
   let delay_rise = delay_rise + (two_rise - shunt_rise) / 4
   let delay_fall = delay_fall + (two_fall - shunt_fall) / 4
-  let two_width = two_width + (two_fall - two_rise) / 4
 end
 
 * ---------------------------------------------------------------- edges
@@ -274,15 +286,21 @@ else
   foreach k 0 1 2 3
     let period = periods[$k]
     let width = widths[$k]
+    let two_width = widths[$k + 4]
     echo "ph{$k}_period_ns = $&period"
-    echo "ph{$k}_width_ns = $&width"
+    echo "shunt_ph{$k}_width_ns = $&width"
+    echo "twoport_ph{$k}_width_ns = $&two_width"
   end
+  let shunt_spread_ps = shunt_spread * 1e3
+  let twoport_spread_ps = twoport_spread * 1e3
+  let spread_ps = spread * 1e3
+  echo "shunt_width_spread_ps = $&shunt_spread_ps"
+  echo "twoport_width_spread_ps = $&twoport_spread_ps"
+  echo "width_spread_ps = $&spread_ps"
   let delay_rise_ps = delay_rise * 1e12
   let delay_fall_ps = delay_fall * 1e12
-  let two_width_ns = two_width * 1e9
   echo "twoport_delay_ps = $&delay_rise_ps"
   echo "twoport_fall_delay_ps = $&delay_fall_ps"
-  echo "twoport_width_ns = $&two_width_ns"
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
   echo "power_mw = $&power"
