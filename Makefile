@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 comma    := ,
 
-.PHONY: all netlist cosim test filter filter-mismatch signoff clean model-cases
+.PHONY: all netlist cosim test filter filter-mismatch filter-duty signoff clean model-cases
 
 all: netlist cosim layout
 
@@ -74,6 +74,25 @@ filter: all
 # Three fixed-seed mismatch samples of the filter at typical, outside CI
 filter-mismatch: all
 	signoff sim -j 3 signoff/ankaline.toml filter --corner tt --samples 3
+
+# The filter at typical with the datasheet's extreme clock duties, outside CI.
+# The two runs go side by side, each with its own folder and log.
+DUTIES := 48 52
+
+filter-duty: all
+	@for duty in $(DUTIES); do \
+	    signoff sim -D clock_duty=$$duty signoff/ankaline.toml filter --corner tt \
+	        --out build/filter_duty_$$duty > build/filter_duty_$$duty.log 2>&1 & \
+	done; wait
+	@for duty in $(DUTIES); do \
+	    log=build/filter_duty_$$duty.log; \
+	    line=$$(grep -E '^filter tt: ' $$log | sed 's/^filter tt://; s/,/ /g'); \
+	    image=$$(echo " $$line " | grep -oE ' image_dbc=[-+0-9.eE]+ '); \
+	    loss=$$(echo " $$line " | grep -oE ' insertion_loss_db=[-+0-9.eE]+ '); \
+	    [ -n "$$image" ] && [ -n "$$loss" ] \
+	        || { tail -20 $$log; echo "filter-duty: no image or loss at $$duty%, see $$log"; exit 1; }; \
+	    echo "duty $$duty%:$$image$$loss"; \
+	done
 
 signoff: all
 	signoff run signoff/ankaline.toml

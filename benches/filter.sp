@@ -19,8 +19,11 @@ Ankaline filter multitone at the trimmed code
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------- supply and clock
+* The duty at half swing is 50% here. The filter command's --duty replaces
+* this line in its own copy of the deck.
+.param duty = 0.5
 vvdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {duty * 1250e-12 - 50e-12} 1250e-12)
 rclk clk_src clk_in 50
 
 * ---------------------------------------------------------------- logic levels

@@ -262,3 +262,55 @@ def test_filter_bench_fails_on_a_broken_model(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "icarus", lambda folder, arguments, log: "model output cut short\n")
     assert model.main(["filter"]) == 1
     assert "filter" not in ran
+
+
+# ---------------------------------------------------------------- clock duty of the filter deck
+def clock_high_time(folder, duty_text):
+    """High time and period at half swing of the filter deck's clock line under a duty line."""
+    lines = (ROOT / "benches" / "filter.sp").read_text().splitlines()
+    clock = [line for line in lines if line.startswith("vclk ")]
+    assert len(clock) == 1
+    deck = "\n".join(["clock duty", ".param vdd = 1.8", duty_text, clock[0], "rclk clk_src 0 1k",
+                      ".control", "tran 1p 5n",
+                      "meas tran high trig v(clk_src) val=0.9 rise=2 targ v(clk_src) val=0.9 fall=2",
+                      "meas tran period trig v(clk_src) val=0.9 rise=2 targ v(clk_src) val=0.9 rise=3",
+                      ".endc", ".end", ""])
+    (folder / "clock.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {}
+    for name in ("high", "period"):
+        found = [line.split("=")[1].split()[0] for line in result.stdout.splitlines()
+                 if line.split("=")[0].strip() == name]
+        assert len(found) == 1, result.stdout
+        figures[name] = float(found[0])
+    return figures
+
+
+def test_filter_deck_holds_one_duty_line():
+    text = (ROOT / "benches" / "filter.sp").read_text()
+    assert text.count(model.DUTY_LINE + "\n") == 1
+    assert model.duty_line(50) == model.DUTY_LINE
+
+
+@pytest.mark.parametrize("percent, high_ps", [("48", 600.0), ("52", 650.0), ("50", 625.0)])
+def test_duty_line_sets_the_high_time(tmp_path, percent, high_ps):
+    figures = clock_high_time(tmp_path, model.duty_line(percent))
+    assert figures["high"] * 1e12 == pytest.approx(high_ps, abs=0.5)
+    assert figures["period"] * 1e12 == pytest.approx(1250.0, abs=0.5)
+
+
+@pytest.mark.parametrize("percent", ["", "fifty", "0.48", "48%", "100", None])
+def test_duty_line_refuses_garbled_or_out_of_range(percent):
+    with pytest.raises(MeasurementError):
+        model.duty_line(percent)
+
+
+def test_filter_command_refuses_a_bad_duty(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ran = []
+    monkeypatch.setattr(model, "calibrate", lambda *args, **kwargs: ran.append("calibrate"))
+    assert model.main(["filter", "--duty", "0.52"]) == 1
+    assert model.main(["filter", "--duty"]) == 2
+    assert model.main(["model", "--duty", "52"]) == 2
+    assert ran == []

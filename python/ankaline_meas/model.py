@@ -26,6 +26,11 @@ MERGE      = 0.03
 CODES      = 32
 NGSPICE_S  = 1200
 
+# Clock duty of the filter deck, and the range its --duty accepts
+DUTY_LINE    = ".param duty = 0.5"
+DUTY_MIN_PCT = 40.0
+DUTY_MAX_PCT = 60.0
+
 # Open-circuit peak of the pilot available from the 50 ohm source
 PILOT_V = 2 * math.sqrt(2 * SOURCE * 10 ** ((PILOT_DBM - 30) / 10))
 
@@ -484,12 +489,24 @@ def model_bench():
     return 0
 
 
-def filter_bench():
+def duty_line(percent):
+    """The filter deck's duty parameter for a clock duty in percent at half swing."""
+    try:
+        duty = float(percent)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"clock duty {percent!r} is not a number") from None
+    if not DUTY_MIN_PCT <= duty <= DUTY_MAX_PCT:
+        raise MeasurementError(f"clock duty {duty}% lies outside {DUTY_MIN_PCT} to {DUTY_MAX_PCT}%")
+    return f".param duty = {duty / 100:.6g}"
+
+
+def filter_bench(duty_percent=50):
     from .filter import measure
+    duty = duty_line(duty_percent)
     folder, header, cells, supply = environment()
     figures, _ = calibrate(folder, header, cells, supply, climb_only=True)
     code = int(figures["trimmed_code"])
-    log = run_deck("filter", folder, header, cells, {"{code}": str(code)},
+    log = run_deck("filter", folder, header, cells, {"{code}": str(code), DUTY_LINE: duty},
                    template=ROOT / "benches" / "filter.sp")
     points = re.findall(r"^time_points = (\d+)", log.read_text(), flags=re.M)
     if len(points) != 1:
@@ -507,11 +524,14 @@ def filter_bench():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"model": model_bench, "filter": filter_bench}
-    if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m ankaline_meas.model model|filter", file=sys.stderr)
+    options = {}
+    if len(argv) == 3 and argv[0] == "filter" and argv[1] == "--duty":
+        options["duty_percent"] = argv[2]
+    elif len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m ankaline_meas.model model | filter [--duty PERCENT]", file=sys.stderr)
         return 2
     try:
-        return benches[argv[0]]()
+        return benches[argv[0]](**options)
     except (MeasurementError, subprocess.TimeoutExpired, OSError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
