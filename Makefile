@@ -91,7 +91,7 @@ filter-duty: all
 	    loss=$$(echo " $$line " | grep -oE ' insertion_loss_db=[-+0-9.eE]+ '); \
 	    [ -n "$$image" ] && [ -n "$$loss" ] \
 	        || { tail -20 $$log; echo "filter-duty: no image or loss at $$duty%, see $$log"; exit 1; }; \
-	    echo "duty $$duty%:$$image$$loss"; \
+	    echo "duty $$duty%:$$image$$loss" | tr -s ' '; \
 	done
 
 signoff: all
