@@ -32,66 +32,66 @@ croute_pd2    pd2       0         60f
 croute_pd3    pd3       0         60f
 
 * ---------------------------------------------------------------- drivers
-xdrive_in0    ph0       g_in_0    vdd   0   phase_driver
+xdrive_in0    ph0       g_in_0    vdd   0   shunt_driver
 xdrive_two0   pd0       g_two_0   vdd   0   phase_driver
-xdrive_out0   ph0       g_out_0   vdd   0   phase_driver
-xdrive_in1    ph1       g_in_1    vdd   0   phase_driver
+xdrive_out0   ph0       g_out_0   vdd   0   shunt_driver
+xdrive_in1    ph1       g_in_1    vdd   0   shunt_driver
 xdrive_two1   pd1       g_two_1   vdd   0   phase_driver
-xdrive_out1   ph1       g_out_1   vdd   0   phase_driver
-xdrive_in2    ph2       g_in_2    vdd   0   phase_driver
+xdrive_out1   ph1       g_out_1   vdd   0   shunt_driver
+xdrive_in2    ph2       g_in_2    vdd   0   shunt_driver
 xdrive_two2   pd2       g_two_2   vdd   0   phase_driver
-xdrive_out2   ph2       g_out_2   vdd   0   phase_driver
-xdrive_in3    ph3       g_in_3    vdd   0   phase_driver
+xdrive_out2   ph2       g_out_2   vdd   0   shunt_driver
+xdrive_in3    ph3       g_in_3    vdd   0   shunt_driver
 xdrive_two3   pd3       g_two_3   vdd   0   phase_driver
-xdrive_out3   ph3       g_out_3   vdd   0   phase_driver
+xdrive_out3   ph3       g_out_3   vdd   0   shunt_driver
 
 * ---------------------------------------------------------------- switch gates
 * Wire load estimates of the driver to switch routes as in the sections,
 * then the kit switches with every source and drain at 0 V
-cgate_in0     g_in_0    0         30f
+cgate_in0     g_in_0    0         45f
 cgate_two0    g_two_0   0         40f
-cgate_out0    g_out_0   0         30f
-cgate_in1     g_in_1    0         30f
+cgate_out0    g_out_0   0         45f
+cgate_in1     g_in_1    0         45f
 cgate_two1    g_two_1   0         40f
-cgate_out1    g_out_1   0         30f
-cgate_in2     g_in_2    0         30f
+cgate_out1    g_out_1   0         45f
+cgate_in2     g_in_2    0         45f
 cgate_two2    g_two_2   0         40f
-cgate_out2    g_out_2   0         30f
-cgate_in3     g_in_3    0         30f
+cgate_out2    g_out_2   0         45f
+cgate_in3     g_in_3    0         45f
 cgate_two3    g_two_3   0         40f
-cgate_out3    g_out_3   0         30f
-xswitch_in0   0   g_in_0    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+cgate_out3    g_out_3   0         45f
+xswitch_in0   0   g_in_0    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
 xswitch_two0a 0   g_two_0   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
 xswitch_two0b 0   g_two_0   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
-xswitch_out0  0   g_out_0   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
-xswitch_in1   0   g_in_1    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_out0  0   g_out_0   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
+xswitch_in1   0   g_in_1    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
 xswitch_two1a 0   g_two_1   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
 xswitch_two1b 0   g_two_1   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
-xswitch_out1  0   g_out_1   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
-xswitch_in2   0   g_in_2    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_out1  0   g_out_1   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
+xswitch_in2   0   g_in_2    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
 xswitch_two2a 0   g_two_2   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
 xswitch_two2b 0   g_two_2   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
-xswitch_out2  0   g_out_2   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
-xswitch_in3   0   g_in_3    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_out2  0   g_out_2   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
+xswitch_in3   0   g_in_3    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
 xswitch_two3a 0   g_two_3   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
 xswitch_two3b 0   g_two_3   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=8 ad=10.88 as=13.59 pd=77.32 ps=96.65
 + nrd=0.003867 nrs=0.003867 sa=0 sb=0 sd=0 mult=1
-xswitch_out3  0   g_out_3   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-+ nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0 mult=1
+xswitch_out3  0   g_out_3   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=225 nf=22 ad=32.62 as=35.59 pd=231.4 ps=252.4
++ nrd=0.001289 nrs=0.001289 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1
