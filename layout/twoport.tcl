@@ -14,10 +14,10 @@ set output         build/layout/twoport.gds
 set unit_size      30
 set unit_pitch_x   33.0
 set unit_pitch_y   31.4
-set line_width     2.0
-set line_pitch     7.2
+set line_width     3.0
 set bus_width      3.0
-set bus_pitch      4.5
+set bus_pitch      6.6
+set shield_width   1.6
 set node_width     4.0
 set row_gap        3.0
 
@@ -276,6 +276,7 @@ for {set k 0} {$k < 4} {incr k} {
     rect metal3 $x1 $y1 $x4 $y2
     set bus [lindex $buses $k]
     rect via3 [expr {$bus - 1.3}] [expr {$y1 + 0.15}] [expr {$bus + 1.3}] [expr {$y2 - 0.15}]
+    set strap_y($k) [list $y1 $y2]
 
     # nodes a and b
     lassign [dict get $in_bars drain] x1 y1 x2 y2
@@ -313,89 +314,107 @@ foreach {name side} {xra -1 xrb 1} {
 label_port a metal3 [expr {-$node_x - $node_width}] $node_bottom -$node_x $rows_top
 label_port b metal3 $node_x $node_bottom [expr {$node_x + $node_width}] $rows_top
 
-# ---------------------------------------------------------------- capacitor field
-# Pairs of units point-symmetric about the centre go to the paths in turn.
-# With an odd count, each path's last unit takes one of the four slots
-# nearest the centre.
-set columns [expr {2 * int(ceil(sqrt(4.0 * $units_per_path) / 2.0))}]
-set rows [expr {int(ceil(4.0 * $units_per_path / $columns))}]
-set pairs {}
-for {set r 0} {$r < $rows} {incr r} {
-    for {set c 0} {$c < $columns} {incr c} {
-        set partner [expr {($rows - 1 - $r) * $columns + $columns - 1 - $c}]
-        if {$r * $columns + $c < $partner} {
-            set distance [expr {hypot($r - ($rows - 1) / 2.0, $c - ($columns - 1) / 2.0)}]
-            lappend pairs [list $r $c $distance]
-        }
-    }
-}
+# ---------------------------------------------------------------- capacitor pattern
+# Path k takes rows k and 7 - k on both sides of the core, so each path's
+# units are symmetric about both axes, and each path line runs over units
+# of its own path only.  The count left over after four runs of equal
+# length goes to the inner column: on the left in the lower row first, so
+# that every path's odd unit sits at the same x.
+set rows 8
+set run [expr {$units_per_path / 4}]
+set extra [expr {$units_per_path - 4 * $run}]
+set half_columns [expr {$run + 3}]
 array unset slot
-set ordered [lsort -real -index 2 $pairs]
-set singles [expr {$units_per_path % 2 ? 2 : 0}]
-set path 0
-foreach pair [lrange $ordered 0 [expr {$singles - 1}]] {
-    lassign $pair r c
-    set slot($r,$c) $path
-    set slot([expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}]) [expr {$path + 1}]
-    incr path 2
-}
-set used [lrange $ordered 0 [expr {$singles - 1}]]
-set count 0
-foreach pair $pairs {
-    if {[lsearch -exact $used $pair] >= 0} continue
-    lassign $pair r c
-    if {$count < 4 * ($units_per_path / 2)} {
-        set path [expr {$count % 4}]
-        set slot($r,$c) $path
-        set slot([expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}]) $path
-        incr count
+for {set r 0} {$r < $rows} {incr r} {
+    set path [expr {min($r, $rows - 1 - $r)}]
+    foreach side {-1 1} {
+        for {set j 2} {$j <= $run + 1} {incr j} {set slot($r,$side,$j) $path}
     }
+}
+for {set k 0} {$k < 4} {incr k} {
+    set lower [expr {$rows - 1 - $k}]
+    set spots [list [list $lower -1] [list $lower 1] [list $k -1]]
+    foreach spot [lrange $spots 0 [expr {$extra - 1}]] {
+        lassign $spot r side
+        set slot($r,$side,1) $k
+    }
+}
+
+proc row_y {r} {
+    global rows unit_pitch_y
+    expr {(($rows - 1) / 2.0 - $r) * $unit_pitch_y}
 }
 
 # ---------------------------------------------------------------- units
 # The top contact covers a third of each unit, because Magic counts metal4
 # over the bottom plate as wiring although the top plate shields it.
+# Dummies tie their top plate to the bottom-plate contact.  A via4 on the
+# bottom-plate contact of every unit grounds the shield line above it.
 set unit [device cap_mim_m3_1 w $unit_size l $unit_size ccov 30]
-set half_columns [expr {$columns / 2 + 2}]
 set field_inner [expr {$node_x + $node_width + 3.0}]
 set field_outer [expr {$field_inner + $half_columns * $unit_pitch_x}]
 set field_half_height [expr {($rows + 2) * $unit_pitch_y / 2.0}]
-set line_left 0
 set index 0
 for {set i 0} {$i < $rows + 2} {incr i} {
-    set y [expr {(($rows + 1) / 2.0 - $i) * $unit_pitch_y}]
+    set r [expr {$i - 1}]
+    set y [row_y $r]
     foreach side {-1 1} {
         for {set j 0} {$j < $half_columns} {incr j} {
             set x [expr {$side * ($field_inner + ($j + 0.5) * $unit_pitch_x)}]
-            set r [expr {$i - 1}]
-            set c [expr {$side < 0 ? $columns / 2 - $j : $columns / 2 + $j - 1}]
             place $unit xc$index $x $y
             incr index
-            if {[info exists slot($r,$c)] && $j > 0 && $j <= $columns / 2} {
-                set line_y [expr {$y + ($slot($r,$c) - 1.5) * $line_pitch}]
-                rect via4 [expr {$x - 3.5}] [expr {$line_y - 0.65}] [expr {$x + 2.0}] [expr {$line_y + 0.65}]
-                set line_left [expr {max($line_left, abs($x) + 15.0)}]
+            if {[info exists slot($r,$side,$j)]} {
+                rect via4 [expr {$x - 3.5}] [expr {$y - 1.1}] [expr {$x + 2.0}] [expr {$y + 1.1}]
             } else {
                 rect metal4 [expr {$x + 3.0}] [expr {$y - 14.805}] [expr {$x + 15.5}] [expr {$y + 14.805}]
+            }
+            if {$i > 0} {
+                set edge [expr {$y + $unit_pitch_y / 2.0}]
+                rect metal4 [expr {$x + 15.3}] [expr {$edge - 1.0}] [expr {$x + 16.5}] [expr {$edge + 1.0}]
+                rect via4 [expr {$x + 15.3}] [expr {$edge - 0.6}] [expr {$x + 16.5}] [expr {$edge + 0.6}]
             }
         }
     }
 }
 
 # ---------------------------------------------------------------- path lines
-set row_top [expr {(($rows + 1) / 2.0 - 1) * $unit_pitch_y}]
-for {set i 1} {$i <= $rows} {incr i} {
-    set y [expr {(($rows + 1) / 2.0 - $i) * $unit_pitch_y}]
-    for {set k 0} {$k < 4} {incr k} {
-        set line_y [expr {$y + ($k - 1.5) * $line_pitch}]
-        rect metal5 -$line_left [expr {$line_y - $line_width / 2.0}] $line_left [expr {$line_y + $line_width / 2.0}]
-        set bus [lindex $buses $k]
-        rect via4 [expr {$bus - 1.3}] [expr {$line_y - 0.65}] [expr {$bus + 1.3}] [expr {$line_y + 0.65}]
+# One line a row, across the core to both halves of the field
+set line_end [expr {$field_inner + ($run + 1.5) * $unit_pitch_x + 15.0}]
+for {set r 0} {$r < $rows} {incr r} {
+    set y [row_y $r]
+    set bus [lindex $buses [expr {min($r, $rows - 1 - $r)}]]
+    rect metal5 -$line_end [expr {$y - $line_width / 2.0}] $line_end [expr {$y + $line_width / 2.0}]
+    rect via4 [expr {$bus - 1.1}] [expr {$y - 1.1}] [expr {$bus + 1.1}] [expr {$y + 1.1}]
+}
+
+# ---------------------------------------------------------------- path buses
+# Each bus runs from its strap in the core to its two rows.
+for {set k 0} {$k < 4} {incr k} {
+    set bus [lindex $buses $k]
+    set ends [list {*}$strap_y($k) [row_y $k] [row_y [expr {$rows - 1 - $k}]]]
+    set bottom [expr {[tcl::mathfunc::min {*}$ends] - $bus_width / 2.0}]
+    set top    [expr {[tcl::mathfunc::max {*}$ends] + $bus_width / 2.0}]
+    rect metal4 [expr {$bus - $bus_width / 2.0}] $bottom [expr {$bus + $bus_width / 2.0}] $top
+    label path$k c metal4
+}
+
+# ---------------------------------------------------------------- shields
+# Grounded metal5 lines on every row edge keep the path lines apart, and
+# metal4 lines between the buses keep the buses apart.  Both meet in via4s
+# at every crossing.
+set edges {}
+for {set i 0} {$i <= $rows} {incr i} {lappend edges [expr {[row_y $i] + $unit_pitch_y / 2.0}]}
+set shield_top [expr {[lindex $edges 0] + $shield_width / 2.0}]
+for {set s 0} {$s < 5} {incr s} {
+    set x [expr {($s - 2) * $bus_pitch}]
+    rect metal4 [expr {$x - $shield_width / 2.0}] -$shield_top [expr {$x + $shield_width / 2.0}] $shield_top
+    foreach edge $edges {
+        rect via4 [expr {$x - 0.6}] [expr {$edge - 0.6}] [expr {$x + 0.6}] [expr {$edge + 0.6}]
     }
 }
-set bus_top [expr {$row_top + 1.5 * $line_pitch + $line_width / 2.0}]
-foreach bus $buses {
-    rect metal4 [expr {$bus - $bus_width / 2.0}] -$bus_top [expr {$bus + $bus_width / 2.0}] $bus_top
+foreach edge $edges {
+    rect metal5 [expr {-$field_outer - 0.5}] [expr {$edge - $shield_width / 2.0}] \
+                [expr {$field_outer + 0.5}] [expr {$edge + $shield_width / 2.0}]
 }
 
 # ---------------------------------------------------------------- ground
