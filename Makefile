@@ -39,7 +39,7 @@ build/cosim/calibrate.vvp: benches/calibrate_cosim.sv rtl/ankaline_cal.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: layout png
+.PHONY: layout png coupling
 
 layout: build/layout/twoport.gds
 
@@ -51,6 +51,21 @@ build/layout/twoport.gds: layout/twoport.tcl
 	@test -s $@ || { tail -20 build/layout/twoport.log; echo "Magic wrote no $@"; exit 1; }
 
 png: doc/twoport_layout.png
+
+# Capacitance-only extraction of the drawn core by Magic, then the coupling
+# of the path nodes to each other and to a and b. The extraction runs in a
+# folder of its own, since Magic writes an .ext file for every cell there.
+COUPLING        := build/coupling
+COUPLING_MAX_FF := 50
+
+coupling: build/layout/twoport.gds
+	@rm -rf $(COUPLING)
+	@mkdir -p $(COUPLING)
+	cd $(COUPLING) && printf '%s\n' 'gds read ../layout/twoport.gds' 'load twoport' 'extract all' \
+	    'ext2spice cthresh 0' 'ext2spice -o twoport.spice' 'quit -noprompt' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) > extract.log 2>&1
+	@test -s $(COUPLING)/twoport.spice || { tail -20 $(COUPLING)/extract.log; echo "coupling: Magic wrote no $(COUPLING)/twoport.spice"; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m ankaline_meas.coupling $(COUPLING)/twoport.spice --max-ff $(COUPLING_MAX_FF)
 
 # Datasheet plots from the folders of the last whole signoff run
 SIGNOFF_RUN ?= build/signoff/ankaline/spec
