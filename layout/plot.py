@@ -25,5 +25,9 @@ while not layer.at_end():
         view.set_layer_properties(layer, props)
     layer.next()
 
+# ---------------------------------------------------------------- image
+# The height follows the cell's aspect, with room for the fit's margin.
+bbox = view.active_cellview().cell.dbbox()
+height = int(round(1000 * 1.05 * bbox.height() / bbox.width()))
 view.zoom_fit()
-view.save_image(png, 1000, 720)
+view.save_image(png, 1000, height)
