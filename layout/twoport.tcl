@@ -276,7 +276,6 @@ for {set k 0} {$k < 4} {incr k} {
     rect metal3 $x1 $y1 $x4 $y2
     set bus [lindex $buses $k]
     rect via3 [expr {$bus - 1.3}] [expr {$y1 + 0.15}] [expr {$bus + 1.3}] [expr {$y2 - 0.15}]
-    set strap_y($k) [list $y1 $y2]
 
     # nodes a and b
     lassign [dict get $in_bars drain] x1 y1 x2 y2
@@ -388,13 +387,13 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # ---------------------------------------------------------------- path buses
-# Each bus runs from its strap in the core to its two rows.
+# Every bus runs the whole height of the active rows, although each path
+# needs only the span from its strap to its two rows, so that the four
+# paths carry equal bus capacitance to the shields beside them.
+set bus_top [expr {[row_y 0] + $bus_width / 2.0}]
 for {set k 0} {$k < 4} {incr k} {
     set bus [lindex $buses $k]
-    set ends [list {*}$strap_y($k) [row_y $k] [row_y [expr {$rows - 1 - $k}]]]
-    set bottom [expr {[tcl::mathfunc::min {*}$ends] - $bus_width / 2.0}]
-    set top    [expr {[tcl::mathfunc::max {*}$ends] + $bus_width / 2.0}]
-    rect metal4 [expr {$bus - $bus_width / 2.0}] $bottom [expr {$bus + $bus_width / 2.0}] $top
+    rect metal4 [expr {$bus - $bus_width / 2.0}] -$bus_top [expr {$bus + $bus_width / 2.0}] $bus_top
     label path$k c metal4
 }
 
