@@ -1324,3 +1324,157 @@ smallest decision margin falls from 61.3 to 12.8 mV at typical (11.5 to
 13.2 mV over five mismatch samples, with 300 um switches, which do not
 take part in calibration). That is 3.7 times the comparator offset's one
 sigma (note 11), against the three times the plan asks for.
+
+28. Noise estimate at the filter's loss
+=======================================
+
+The first noise estimate was built on a linear ladder of typed design
+values. It lost 6.18 dB at typical where the transistor filter lost
+8.01 dB at the same code, and gave 6.22 dB (design-review finding R30). At
+290 K a passive filter's noise factor equals its available loss, so the
+estimate lay well below what the filter can achieve.
+
+The noise bench is now a command bench. It runs the model's block decks
+and calibration at the corner and builds the linear equivalent from the
+model's parameter file at the calibrated code: the coil, the bank at that
+code, the node and preamplifier loads, the path capacitors as tanks of
+N C / 2, and the switch resistance at the peak of the conductance
+waveform. Its harmonic-loss shunts are scaled together until its
+insertion loss at 400 MHz equals the model's, and ngspice ``.noise`` is
+run on it with the source at 290 K and every lossy element at the corner's
+temperature. The four-path folding excess is taken against a linear form
+fitted to the same loss, so it holds only the switched filter's poorer
+output match and the share of harmonic power spent in the 290 K
+terminations, and the loss is not counted twice. At 290 K the periodic
+analysis of the ideal-switch ladder (``npath.py``) gives a noise figure
+equal to its available loss within 1e-4 dB, which fixes the comparison:
+the estimate is held against the available loss, not the insertion loss.
+The bench fails when the estimate falls below 1 + (L - 1) min(T, 290 K) /
+290 K for the equivalent's own available loss L.
+
+On the blocks of commit d43de4a (``signoff sim signoff/ankaline.toml noise``
+at commit ae28004, two-port core extracted), the estimate was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Model loss (dB)
+     - Equivalent available loss (dB)
+     - Folding excess (dB)
+     - Noise figure (dB)
+   * - tt
+     - 11
+     - 7.84
+     - 7.82
+     - -0.11
+     - 7.83
+   * - ss_hot
+     - 8
+     - 7.40
+     - 7.39
+     - -0.15
+     - 8.00
+   * - ss_cold
+     - 9
+     - 6.87
+     - 6.87
+     - +0.04
+     - 6.44
+
+Against the transistor filter's insertion loss at the same code (8.01,
+7.46 and 7.03 dB), the estimate was 0.18 dB below at typical, 0.54 dB
+above at ss_hot and 0.59 dB below at ss_cold. At typical the model lost
+0.17 dB less than the transistors, and the estimate follows the model. At
+-20 C the lossy elements are colder than 290 K, so a passive filter's
+noise factor is near 1 + (L - 1) 253/290 rather than L, which gives 6.40
+to 6.56 dB for the transistor filter's loss. The estimate still leaves
+out the switches' channel noise while they turn on and off, clock and
+driver jitter, noise coupled through the switch gates, the bank switches
+and the preamplifier input beyond their thermal share, and the model's
+own loss error against the transistors. In a scratch run a resistor's
+``temp`` instance parameter put its noise 27 C above the value given
+(``temp=-10.15`` gave 290 K), so the deck sets each element's temperature
+with ``dtemp``.
+
+30. Two-port core without path coupling
+=======================================
+
+The first drawn core spread each path's units over the whole capacitor
+field in point-symmetric pairs. Every unit row therefore carried all four
+metal5 path lines, 2 um wide at a 7.2 um pitch, and each line crossed the
+metal4 top contacts of the other three paths' units in its row. The four
+metal4 buses ran side by side 1.5 um apart over the full height of the
+field. Its extraction gave 0.17 to 0.30 pF between path nodes, up to 0.7%
+of C2 (design-review finding R28).
+
+In the redrawn core (``layout/twoport.tcl``) path k owns rows k and 7 - k
+of the field on both sides of the core. With 29 units a path each of its
+four half-rows holds seven units, so 28 units of every path are symmetric
+about both axes and centred on the field. The 29th unit of each path sits
+in the inner column on the left, in the path's lower row, so the four odd
+units share one column and the paths' centroids differ only in y. Dummy
+units ring the rows and columns and fill the unused places of the inner
+column, each with its top plate tied to its bottom plate.
+
+Because every row belongs to one path, the shields follow the rows. Each
+row has one metal5 line, 3 um wide, joined by via4 only to units of its
+own path and to that path's bus, so in the field it passes over dummies
+and its own units only. A grounded metal5 line, 1.6 um wide, lies on every
+row edge and is tied by via4 to the bottom-plate contacts along it. In the
+centre the four metal4 buses (3 um wide, 6.6 um pitch) run the full height
+of the rows, with grounded metal4 lines between and beside them that meet
+the metal5 shields in via4s at every crossing. The full-height buses keep
+the four paths' wiring capacitance equal. The switches, drivers, gate
+routes, nodes a and b and the bias resistors are as before.
+
+The table below gives the extracted capacitance between path nodes and
+from them to a and b. The first core was read with ``signoff extract`` at
+commit d43de4a, the redrawn core with ``make coupling`` (Magic, capacitance
+only) at 29 units a path. An earlier run at 25 units gave 19.9 fF at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - First core (fF)
+     - Redrawn core (fF)
+   * - path0, path1
+     - 303.6
+     - 18.3
+   * - path1, path2
+     - 304.3
+     - 18.8
+   * - path2, path3
+     - 301.7
+     - 21.4
+   * - path0, path3
+     - 243.2
+     - 8.0
+   * - path0, path2
+     - 172.3
+     - 8.0
+   * - path1, path3
+     - 171.8
+     - 8.9
+   * - each path, a or b
+     - 17.1 to 17.7
+     - 15.7 to 17.3
+
+The largest remaining values are between paths whose switch rows are
+neighbours at the centre, which the redraw left as it was. At 25 units
+each path node carried 1.12 pF of wiring, 1.03 pF of it to vss, the four
+totals within 6 fF of each other; the first core carried 2.02 to 2.04 pF.
+
+The two-port bench alone hardly sees path coupling. In the filter at
+ss_hot the redrawn core at 25 units (commit efd4367, the d43de4a design)
+still cost rejection against the schematic at the same code: 30.3 against
+31.9 dB at code 8 and 31.2 against 33.5 dB at code 9, with about 0.6 MHz
+less bandwidth (``signoff sim signoff/ankaline.toml filter --corner
+ss_hot``, with and without ``--schematic``, and the same decks run at the
+other code). Path-to-path coupling is therefore not the main cause of the
+rejection that the drawn core costs. What the extraction still adds is
+about 1 pF to vss on each path node (2.2% of C2), 92 fF on each of a and
+b, about 11 fF from each gate to its own path node, and the drivers' own
+wiring.

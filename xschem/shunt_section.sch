@@ -8,7 +8,7 @@ T {shunt_section.sch} 60 -420 0 0 0.5 0.5 {}
 T {Four-path one-port N-path shunt section} 60 -370 0 0 0.35 0.35 {}
 T {one driver for each phase, 1.5 times phase_driver} 140 170 0 0 0.3 0.3 {}
 T {M0-M3: 225u gives about 4 ohm at 1.8 V, against 50 ohm: the switch resistance sets the stop-band floor at the slow corners} 380 250 0 0 0.25 0.25 {}
-T {C0-C3: 50 x 2.12 pF = 106 pF, with the 28 nH coil this keeps the fast corner's band under 18 MHz} 380 290 0 0 0.25 0.25 {}
+T {C0-C3: 58 x 1.82 pF = 106 pF, with the 28 nH coil this keeps the fast corner's band under 18 MHz} 380 290 0 0 0.25 0.25 {}
 T {wire load estimates: gate route 45f, plate 20f, node 60f} 380 330 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -80 0 1 {name=p1 lab=node}
 C {ipin.sym} 140 0 0 0 {name=p2 lab=ph0}
@@ -19,22 +19,22 @@ C {iopin.sym} 60 300 0 1 {name=p6 lab=vdd}
 C {iopin.sym} 60 340 0 1 {name=p7 lab=vss}
 C {shunt_driver.sym} 220 0 0 0 {name=xdrv0}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M0 L=0.15 W=225 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 90 0 0 {name=C0 model=cap_mim_m3_1 W=32.4 L=32.4 MF=50 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 90 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=58 spiceprefix=X}
 C {capa.sym} 320 70 0 0 {name=Cw_gate0 m=1 value=45f footprint=1206 device="wire load"}
 C {capa.sym} 420 110 0 0 {name=Cw_path0 m=1 value=20f footprint=1206 device="wire load"}
 C {shunt_driver.sym} 880 0 0 0 {name=xdrv1}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=M1 L=0.15 W=225 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 90 0 0 {name=C1 model=cap_mim_m3_1 W=32.4 L=32.4 MF=50 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 90 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=58 spiceprefix=X}
 C {capa.sym} 980 70 0 0 {name=Cw_gate1 m=1 value=45f footprint=1206 device="wire load"}
 C {capa.sym} 1080 110 0 0 {name=Cw_path1 m=1 value=20f footprint=1206 device="wire load"}
 C {shunt_driver.sym} 1540 0 0 0 {name=xdrv2}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M2 L=0.15 W=225 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 90 0 0 {name=C2 model=cap_mim_m3_1 W=32.4 L=32.4 MF=50 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 90 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=58 spiceprefix=X}
 C {capa.sym} 1640 70 0 0 {name=Cw_gate2 m=1 value=45f footprint=1206 device="wire load"}
 C {capa.sym} 1740 110 0 0 {name=Cw_path2 m=1 value=20f footprint=1206 device="wire load"}
 C {shunt_driver.sym} 2200 0 0 0 {name=xdrv3}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 0 0 0 {name=M3 L=0.15 W=225 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 90 0 0 {name=C3 model=cap_mim_m3_1 W=32.4 L=32.4 MF=50 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 90 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=58 spiceprefix=X}
 C {capa.sym} 2300 70 0 0 {name=Cw_gate3 m=1 value=45f footprint=1206 device="wire load"}
 C {capa.sym} 2400 110 0 0 {name=Cw_path3 m=1 value=20f footprint=1206 device="wire load"}
 C {capa.sym} 2600 -30 0 0 {name=Cw_node m=1 value=60f footprint=1206 device="wire load"}

@@ -7,7 +7,7 @@ E {}
 T {twoport.sch} -80 -420 0 0 0.5 0.5 {}
 T {Four-path two-port N-path section with drivers} -80 -370 0 0 0.35 0.35 {}
 T {Min, Mout: 75u gives about 12 ohm, against 200 ohm at Z0 = 100 ohm} 280 250 0 0 0.25 0.25 {}
-T {C0-C3: 25 x 2.12 pF = 53 pF, with the 28 nH coil this keeps the fast corner's band under 18 MHz} 280 290 0 0 0.25 0.25 {}
+T {C0-C3: 29 x 1.82 pF = 53 pF, with the 28 nH coil this keeps the fast corner's band under 18 MHz} 280 290 0 0 0.25 0.25 {}
 T {Ra, Rb: 21k hold a and b at 0 V DC, a hundred times the 200 ohm node level} 1920 330 0 0 0.25 0.25 {}
 C {iopin.sym} -80 -80 0 1 {name=p1 lab=a}
 C {iopin.sym} 2560 200 0 0 {name=p2 lab=b}
@@ -20,19 +20,19 @@ C {iopin.sym} -80 400 0 1 {name=p8 lab=vss}
 C {phase_driver.sym} 160 60 0 0 {name=xdrv0}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Min0 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 120 2 1 {name=Mout0 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 90 0 0 {name=C0 model=cap_mim_m3_1 W=32.4 L=32.4 MF=25 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 90 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=29 spiceprefix=X}
 C {phase_driver.sym} 780 60 0 0 {name=xdrv1}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=Min1 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 120 2 1 {name=Mout1 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 90 0 0 {name=C1 model=cap_mim_m3_1 W=32.4 L=32.4 MF=25 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 90 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=29 spiceprefix=X}
 C {phase_driver.sym} 1400 60 0 0 {name=xdrv2}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=Min2 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 120 2 1 {name=Mout2 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 90 0 0 {name=C2 model=cap_mim_m3_1 W=32.4 L=32.4 MF=25 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 90 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=29 spiceprefix=X}
 C {phase_driver.sym} 2020 60 0 0 {name=xdrv3}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=Min3 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 120 2 1 {name=Mout3 L=0.15 W=75 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 90 0 0 {name=C3 model=cap_mim_m3_1 W=32.4 L=32.4 MF=25 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 90 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=29 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -50 0 0 {name=Ra L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2480 230 0 0 {name=Rb L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 160 40 0 1 {name=l1 sig_type=std_logic lab=vdd}
