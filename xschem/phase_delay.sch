@@ -9,7 +9,7 @@ phase_delay.sch
 Delay of one two-port phase
 ================================================} -120 -380 0 0 0.4 0.4 {}
 T {Ports} -160 -110 0 0 0.28 0.28 {}
-T {Six inverters, 250 ps at tt, so that the slow corners stay near an eighth of the period} -120 -170 0 0 0.28 0.28 {}
+T {Four inverters: with the drawn two-port core's gate routes the delay stays near an eighth of the period} -120 -170 0 0 0.28 0.28 {}
 C {devices/ipin.sym} -120 50 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 1360 50 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -120 -60 0 1 {name=p3 lab=vdd}
@@ -55,58 +55,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=M4
-W=0.64
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=M5
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 100 0 0 {name=M6
-W=0.64
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M7
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=M8
 W=0.64
 L=0.15
 nf=1
@@ -194,26 +142,6 @@ N 360 -60 360 0 {lab=vdd}
 N 260 130 260 160 {lab=vss}
 N 260 100 370 100 {lab=vss}
 N 370 100 370 160 {lab=vss}
-N 460 0 460 50 {}
-N 460 50 460 100 {}
-N 500 30 500 50 {}
-N 500 50 500 70 {}
-N 500 -60 500 -30 {lab=vdd}
-N 500 0 600 0 {lab=vdd}
-N 600 -60 600 0 {lab=vdd}
-N 500 130 500 160 {lab=vss}
-N 500 100 610 100 {lab=vss}
-N 610 100 610 160 {lab=vss}
-N 700 0 700 50 {}
-N 700 50 700 100 {}
-N 740 30 740 50 {}
-N 740 50 740 70 {}
-N 740 -60 740 -30 {lab=vdd}
-N 740 0 840 0 {lab=vdd}
-N 840 -60 840 0 {lab=vdd}
-N 740 130 740 160 {lab=vss}
-N 740 100 850 100 {lab=vss}
-N 850 100 850 160 {lab=vss}
 N 940 0 940 50 {}
 N 940 50 940 100 {}
 N 980 30 980 50 {}
@@ -236,9 +164,7 @@ N 1220 100 1310 100 {lab=vss}
 N 1310 100 1310 160 {lab=vss}
 N -120 50 -20 50 {lab=in}
 N 20 50 220 50 {}
-N 260 50 460 50 {}
-N 500 50 700 50 {}
-N 740 50 940 50 {}
+N 260 50 940 50 {}
 N 980 50 1180 50 {}
 N 1220 50 1360 50 {lab=out}
 N -120 -60 20 -60 {lab=vdd}
