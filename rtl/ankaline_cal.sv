@@ -74,10 +74,10 @@ module ankaline_cal (
 
     // ------------------------------------------------------------ trim
     // The calibrated code less the notch code, one constant for every
-    // corner, since the chip cannot know its corner. The notch lies four
+    // corner, since the chip cannot know its corner. The notch lies three
     // codes above a code whose neighbours both hold every filter row within
     // 0.5 dB of the best code, at each of the four corners.
-    localparam logic signed [3:0] TRIM_OFFSET = -4'sd4;
+    localparam logic signed [3:0] TRIM_OFFSET = -4'sd3;
 
     logic signed [6:0] trimmed;
     logic        [4:0] final_code;
