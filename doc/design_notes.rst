@@ -1276,13 +1276,14 @@ fast corner's band, which otherwise breaks the 18 MHz row; C2 must grow with
 C1, or the band at ff_cold stays too wide.
 
 The circuits then followed: a 28 nH coil with 0.70 ohm (Q 100), the path
-capacitors as 32.4 um units (2.12 pF, 1.155 times the 30 um unit, in the
-same counts), and one-port switches with a driver of their own
+capacitors 1.155 times larger, and one-port switches with a driver of their own
 (``shunt_driver``, every stage of ``phase_driver`` scaled by the switch
 width, so that its delay and edges match the two-port drivers'). Each
 attempt below is the model bench at the four corners on the schematic
 core (``signoff sim signoff/ankaline.toml model --schematic``), and the
-filter bench where named.
+filter bench where named. These runs drew the path capacitors as 32.4 um
+units in the old counts; the design then took 29 and 58 units of 30 um
+(1.16 times), which the drawn core's pattern holds without a new pitch.
 
 .. list-table::
    :header-rows: 1
@@ -1478,3 +1479,92 @@ rejection that the drawn core costs. What the extraction still adds is
 about 1 pF to vss on each path node (2.2% of C2), 92 fF on each of a and
 b, about 11 fF from each gate to its own path node, and the drivers' own
 wiring.
+
+31. The drawn core's phase delay, and the final trim
+====================================================
+
+Note 27 chose the design on the schematic core. The model bench on the
+drawn core (``signoff sim signoff/ankaline.toml model --corner ss_hot``,
+extracted, with the 25 um bank fixed part of note 27 shifted to 24.7 um)
+then gave 0.3 dB more loss and 1 to 3 dB less rejection than on the
+schematic core, and put the notch 0.4 codes lower. Swapping one line group
+of the schematic run's parameter file for the extracted run's at a time
+(scratch runs of the model, ss_hot) separated the causes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Taken from the extracted run
+     - Loss at codes 14 to 18 (dB)
+     - Rejection at codes 14 to 18 (dB)
+   * - Nothing (schematic core)
+     - 6.93 to 7.07
+     - 30.8 to 34.3
+   * - Node loads at a and b (0.33 against 0.24 pF)
+     - 6.98 to 7.14
+     - 30.7 to 34.2
+   * - Two-port path capacitance (60.6 against 59.4 pF)
+     - 6.94 to 7.07
+     - 30.9 to 34.4
+   * - Two-port switch waveform
+     - 7.19 to 7.50
+     - 30.7 to 31.7
+   * - The same waveform 100 ps earlier
+     - 6.80 to 6.95
+     - 31.1 to 34.6
+
+The drawn core's drivers and gate routes delay the two-port phases by
+about 100 ps more than the schematic's wire-load estimates at ss_hot (the
+switch is on from 458 ps after the shunt switch rises instead of 358 ps,
+and 25 ps narrower). That delay, not the coupling between paths (note 30),
+is what the drawn core cost in rejection here and in note 19. The node
+loads at a and b move the notch by 0.4 codes and change little else.
+
+The fix is in the top, outside the drawn core: ``phase_delay`` has four
+inverters instead of six, so that the drawn core's two-port phases start
+about as far after the shunt phases as the schematic design intended. The
+bank's fixed part went to 24 um (1.17 pF), which puts the drawn core's
+notch within 0.11 codes of a code at every corner. The model bench on the
+drawn core (commit 43df8a1, four corners) then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Notch (position)
+     - Best code: loss (dB)
+     - Offset -4: code, gap, margin
+     - Offset -3: code, gap, margin
+   * - tt
+     - 23 (22.95)
+     - 18: 6.85
+     - 19, 0.09 dB, 0.4 dB
+     - 20, 0.21 dB, 1.8 dB
+   * - ss_hot
+     - 19 (18.95)
+     - 16: 6.86
+     - 15, 0.05 dB, 0.9 dB
+     - 16, 0.00 dB, 1.6 dB
+   * - ss_cold
+     - 19 (19.09)
+     - 16: 6.27
+     - 15, 0.03 dB, 0.7 dB
+     - 16, 0.00 dB, 1.6 dB
+   * - ff_cold
+     - 28 (27.89)
+     - 23: 7.54
+     - 24, 0.20 dB, 1.0 dB
+     - 25, 0.34 dB, 2.4 dB
+
+The margin is the window's smallest row margin in dB (rejection or S11 of
+the calibrated code and its two neighbours). With -4 the model's rejection
+at the calibrated code is 31.6 to 32.4 dB and its lower neighbour at
+typical 30.4 dB; with -3 it is 32.6 to 33.4 dB, for 0.12 dB more loss at
+typical and 0.14 dB at ff_cold, where the upper neighbour then lies
+0.49 dB above the best code. TRIM_OFFSET is -3.
+
+The phases bench and the start-up bench load the two-port drivers with
+the wire-load estimates, not the drawn routes, so their two-port delay is
+that of the schematic drivers, not the chip's: with four inverters it is
+199 ps at tt and 280 ps at ss_hot, against 257 and 361 ps with six
+(``signoff sim signoff/ankaline.toml phases --corner tt,ss_hot``).

@@ -321,7 +321,7 @@ yet in the design.
        1 and 2 codes below it at tt, ss_hot, ss_cold and ff_cold.
      - Blocks trim_loss
      - Re-synthesis with the parasitics: 28 nH coil, 225 um one-port
-       switches, path capacitors of 32.4 um units, the bank's fixed part
+       switches, path capacitors of 29 and 58 units, the bank's fixed part
        at 24.7 um, and a trim offset of -4 (design note 27).
      - trim_loss at every corner (model bench).
    * - R30
