@@ -1399,6 +1399,71 @@ own loss error against the transistors. In a scratch run a resistor's
 (``temp=-10.15`` gave 290 K), so the deck sets each element's temperature
 with ``dtemp``.
 
+29. Equal phase widths at the corners
+====================================
+
+Each phase starts when the previous phase's NAND output rises and ends on
+a fall of pclk_b (phases 0 and 2) or pclk (phases 1 and 3). The divider
+only selects the half period: in the first cut at ss_hot its outputs
+changed 108 to 306 ps after the end of the phase they enable and at least
+485 ps before its start, so no latch edge set a phase edge (design-review
+finding R27 had traced the alternation to the latches). Alternate phases
+differed in width by twice the sum of two errors in the clock path. Both
+latches take one latch clock, the inverter M13 and M14 on pclk_b. The
+master is clocked through PMOS and the slave through NMOS, but their clock
+buffer loaded pclk_b with 20.2 um of gate against 17 um on pclk, so at
+ss_hot a phase ended 227 ps after a fall of pclk_b but 220 ps after a fall
+of pclk. The input buffer and splitter spaced the two falls 630 and 620 ps
+apart.
+
+A copy of the latch clock buffer (M75, M76) now sits on pclk and drives
+the gate area of the four latch clock gates (M77, M78) and the same 3 fF
+wire estimate as clk. With the loads equal, the input path still left even
+phases 8.1 ps narrower than odd ones at tt and ss_cold and 18.4 ps
+narrower at ff_cold, but 4.2 ps wider at ss_hot, because a fall of pclk_b
+and a fall of pclk pass through different device types, so no single
+ratio holds at every corner. The first inverter is now about as large as
+its load, so its edges are sharp, the second has the same P to N ratio,
+and the splitter is twice as wide, with M2 and M5 fitted over the four
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before (um)
+     - After (um)
+   * - M1, M2
+     - 2.4, 1.0
+     - 8.16, 3.95
+   * - M3, M4
+     - 4.5, 2.15
+     - 9.0, 4.3
+   * - M5, M6
+     - 2.2, 1.0
+     - 5.06, 2.0
+   * - M9, M10
+     - 1.0, 2.2
+     - 2.0, 4.4
+
+The phases bench prints every phase's width at the shunt and two-port
+gates and the spread of the four (own row phase_width_spread, at most
+5 ps). With the d43de4a sections (``signoff sim signoff/ankaline.toml
+phases``, schematic) the spread fell from 5.12, 25.15, 10.36 and 11.04 ps
+to 3.18, 2.71, 1.33 and 2.63 ps at tt, ss_hot, ss_cold and ff_cold, with
+the mean widths, the gap and the two-port delay within 0.1 ps, overlap
+0 ps, and 0.10 to 0.16 mW more power. The filter bench (extracted core,
+d43de4a sections) then gave a worst comb image of -40.6, -35.3, -26.1 and
+-39.6 dBc at tt, ss_hot, ss_cold and ff_cold, against -32.9, -21.8 and
+-25.8 dBc at tt, ss_hot and ss_cold before. At ss_cold the worst is the
+image of the 413 MHz tone, with the widths within 1.33 ps, so it has
+another cause, not separated. With the clock at 48% and 52% duty (``make
+filter-duty``, typical, d43de4a sections) the image was -21.0 and
+-19.5 dBc and the loss 7.96 and 8.00 dB, so the 48 to 52% duty range of
+the clock input cannot hold a -30 dBc image. At the crossing ff_hot_low
+the spread is 6.3 ps, because i_b falls 66 ps after phase 3's NAND output
+rises. The clock generator is not drawn, and no mismatch runs were made.
+
 30. Two-port core without path coupling
 =======================================
 

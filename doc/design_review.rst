@@ -302,11 +302,15 @@ yet in the design.
      - Alternate phases differ in width at the slow corners (0.497 and
        0.473 ns at ss_hot), so the worst comb image is -21.8 dBc there.
      - Eats rejection and image margin
-     - The divider's two latches balanced, so the four widths agree
-       within 5 ps.
-     - Own rows width_spread (phases bench) and image (filter bench,
-       image_dbc at most -30 dBc) at every corner; the filter at 48% and
-       52% clock duty (``make filter-duty``).
+     - The cause lay in the clock path, not the latches: the latch clock
+       buffer loaded pclk_b only, and the input buffer and splitter
+       skewed the two clock falls. A load copy on pclk and a resized input
+       buffer and splitter bring the four widths within 3.4 ps (design
+       note 29).
+     - Own rows phase_width_spread (phases bench) and comb_image (filter
+       bench, image_dbc at most -30 dBc) at every corner; the filter at
+       48% and 52% clock duty (``make filter-duty``) gave -21.0 and
+       -19.5 dBc, so the duty range cannot hold the image row.
    * - R28
      - The drawn core coupled its paths by 0.17 to 0.30 pF, which cost
        about 2 dB of rejection at ss_hot.
@@ -314,15 +318,18 @@ yet in the design.
      - Each path's routes over its own units and grounded shields
        between neighbouring paths, at most 50 fF between path nodes.
      - ``make coupling`` prints the largest path-to-path capacitance of
-       the extraction; rejection at every corner on the extracted core
-       (filter bench).
+       the extraction (21 fF). The rejection that the drawn core cost came
+       from its drivers' 100 ps of extra two-port delay, now taken out of
+       phase_delay (design notes 30 and 31); rejection at every corner on
+       the extracted core (filter bench).
    * - R29
      - The notch was not the filter's best code: the best code lay 6, 0,
        1 and 2 codes below it at tt, ss_hot, ss_cold and ff_cold.
      - Blocks trim_loss
      - Re-synthesis with the parasitics: 28 nH coil, 225 um one-port
-       switches, path capacitors of 29 and 58 units, the bank's fixed part
-       at 24.7 um, and a trim offset of -4 (design note 27).
+       switches, path capacitors of 58 and 29 units, the bank's fixed part
+       at 28.3 um, a four-inverter phase delay, and a trim offset of -3
+       (design notes 27 and 31).
      - trim_loss at every corner (model bench).
    * - R30
      - The noise estimate's ladder lost 6.18 dB at typical where the

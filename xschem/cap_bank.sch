@@ -6,7 +6,7 @@ S {}
 E {}
 T {cap_bank.sch} -120 -520 0 0 0.5 0.5 {}
 T {Binary-weighted MIM bank of one T-section arm} -120 -470 0 0 0.35 0.35 {}
-T {Cfix: 1.17 pF, places the notch of the drawn core within a quarter code of a code at every corner} 0 440 0 0 0.25 0.25 {}
+T {Cfix: 1.62 pF, places the drawn core's notch within a quarter code of a code at every corner, and five codes or more from either end} 0 440 0 0 0.25 0.25 {}
 T {gate buffers: minimum inverter, then 2.4x; the switch gates are static} 280 -120 0 0 0.25 0.25 {}
 T {C0-C4: 1, 2, 4, 8, 16 units of 0.15 pF, about 4% of C_T a code} 500 480 0 0 0.25 0.25 {}
 T {Msw0-Msw4: 10u per unit. Wider switches lose more in their junctions than they save in channel resistance} 500 520 0 0 0.25 0.25 {}
@@ -21,7 +21,7 @@ C {ipin.sym} 3140 50 0 0 {name=p6 lab=code3}
 C {ipin.sym} 4120 50 0 0 {name=p7 lab=code4}
 C {iopin.sym} -120 540 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -120 580 0 1 {name=p9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=Cfix model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=Cfix model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=Mbuf0a L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mbuf0b L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=Mbuf0c L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
