@@ -1633,3 +1633,57 @@ the wire-load estimates, not the drawn routes, so their two-port delay is
 that of the schematic drivers, not the chip's: with four inverters it is
 199 ps at tt and 280 ps at ss_hot, against 257 and 361 ps with six
 (``signoff sim signoff/ankaline.toml phases --corner tt,ss_hot``).
+
+32. Corner crossings on the re-synthesised design
+=================================================
+
+``make crossings`` was run again on commit d147d2b (schematics; the shunt
+sections, banks and clock generator as re-synthesised in notes 27, 29 and
+31). Every bench ran at ff_hot_low (ff, 1.62 V, 85 C), ss_low_passives (ss,
+1.62 V, 85 C, resistors and capacitors low) and ff_high_passives (ff,
+1.98 V, -20 C, high). The table gives the figures that bear on a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+   * - calibrate: correct decisions, smallest margin, climb end against the notch
+     - 3, 4.9 mV, 0
+     - 3, 2.3 mV, 0
+     - 3, 28.0 mV, 0
+   * - calibrate: notch position
+     - 20.82
+     - 24.75
+     - 17.12
+   * - phases: overlap, width spread, two-port delay
+     - 0 ps, 6.5 ps, 202 ps
+     - 0 ps, 2.6 ps, 280 ps
+     - 0 ps, 2.8 ps, 149 ps
+   * - startup
+     - 7.83 ns
+     - 8.05 ns
+     - 6.99 ns
+   * - preamp_gain
+     - 15.8
+     - 15.1
+     - 20.7
+   * - strongarm_offset
+     - 0.0 mV
+     - 0.0 mV
+     - 0.0 mV
+   * - tsection_ac: best code, loss
+     - 23, 1.11 dB
+     - 27, 1.21 dB
+     - 19, 0.94 dB
+
+The calibrate case at ff_high_passives, which stopped one code off a notch
+half a code from both codes (note 15), now ends on the notch with three
+correct decisions: the notch lies at 17.12, within a quarter code of a
+code. At ss_low_passives the notch lies at 24.75, a quarter code off, and
+the smallest margin is 2.3 mV; the climb still ends on the notch. The
+phase width spread at ff_hot_low is 6.5 ps, over the 5 ps of the own row
+phase_width_spread, because i_b falls 66 ps after phase 3's NAND output
+rises there (note 29); it stands in ``signoff/pending``.

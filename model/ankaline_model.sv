@@ -251,55 +251,6 @@ module ankaline_model (
         end
     endfunction
 
-    // Gaussian elimination with partial pivoting; the answer replaces rhs.
-    function automatic void eliminate(input int size);
-        int  r, c, k, best;
-        real big, mag, fr, fi, tr, ti;
-        for (k = 0; k < size; k++) begin
-            best = k;
-            big  = 0.0;
-            for (r = k; r < size; r++) begin
-                mag = mat_r[r][k] * mat_r[r][k] + mat_i[r][k] * mat_i[r][k];
-                if (mag > big) begin
-                    big  = mag;
-                    best = r;
-                end
-            end
-            if (big == 0.0)
-                $fatal(1, "ankaline_model: singular node equations");
-            if (best != k) begin
-                for (c = 0; c < size; c++) begin
-                    tr = mat_r[k][c]; mat_r[k][c] = mat_r[best][c]; mat_r[best][c] = tr;
-                    ti = mat_i[k][c]; mat_i[k][c] = mat_i[best][c]; mat_i[best][c] = ti;
-                end
-                tr = rhs_r[k]; rhs_r[k] = rhs_r[best]; rhs_r[best] = tr;
-                ti = rhs_i[k]; rhs_i[k] = rhs_i[best]; rhs_i[best] = ti;
-            end
-            for (r = k + 1; r < size; r++) begin
-                fr = cre_div(mat_r[r][k], mat_i[r][k], mat_r[k][k], mat_i[k][k]);
-                fi = cim_div(mat_r[r][k], mat_i[r][k], mat_r[k][k], mat_i[k][k]);
-                if (fr != 0.0 || fi != 0.0) begin
-                    for (c = k; c < size; c++) begin
-                        mat_r[r][c] -= fr * mat_r[k][c] - fi * mat_i[k][c];
-                        mat_i[r][c] -= fr * mat_i[k][c] + fi * mat_r[k][c];
-                    end
-                    rhs_r[r] -= fr * rhs_r[k] - fi * rhs_i[k];
-                    rhs_i[r] -= fr * rhs_i[k] + fi * rhs_r[k];
-                end
-            end
-        end
-        for (k = size - 1; k >= 0; k--) begin
-            tr = rhs_r[k];
-            ti = rhs_i[k];
-            for (c = k + 1; c < size; c++) begin
-                tr -= mat_r[k][c] * rhs_r[c] - mat_i[k][c] * rhs_i[c];
-                ti -= mat_r[k][c] * rhs_i[c] + mat_i[k][c] * rhs_r[c];
-            end
-            rhs_r[k] = cre_div(tr, ti, mat_r[k][k], mat_i[k][k]);
-            rhs_i[k] = cim_div(tr, ti, mat_r[k][k], mat_i[k][k]);
-        end
-    endfunction
-
     // ------------------------------------------------------------ chain solve
     // The nodes in their order RF_IN, T1, A, B, T2, RF_OUT couple only their
     // neighbours, and the coil nodes carry no section, so each harmonic of
@@ -413,7 +364,7 @@ module ankaline_model (
         end
     endfunction
 
-    // Solves the switched ladder; the answer replaces rhs, as eliminate does.
+    // Solves the ladder; the answer replaces rhs.
     function automatic void solve_chain(input int h);
         int  k, r, c, j, now, prev, next;
         real ar, ai, sr, si;
@@ -579,10 +530,7 @@ module ankaline_model (
         end
 
         rhs_r[driven * h + (switched ? harmonics_k : 0)] = 1.0 / source_ohms;
-        if (switched)
-            solve_chain(h);
-        else
-            eliminate(size);
+        solve_chain(h);
         for (node = 0; node < NODES; node++) begin
             volt_r[node] = rhs_r[node * h + (switched ? harmonics_k : 0)];
             volt_i[node] = rhs_i[node * h + (switched ? harmonics_k : 0)];

@@ -36,10 +36,11 @@ real-number model of the filter and its front end is
 | Cell | Contents |
 |---|---|
 | clkgen | Input buffer, master-slave TSPC divide-by-two, NAND4 phase decoder with a gap between phases |
-| phase_driver | Four-stage tapered inverter chain for one phase of one section |
-| phase_delay | Six-inverter chain that starts each two-port phase about an eighth of the period after the shunt phases |
-| shunt_section | Four 150 um NMOS switches to four MIM path capacitors, with four drivers |
-| twoport | Four paths of an input switch, a MIM path capacitor and an output switch, with drivers and bias resistors; also drawn in Magic (`layout/twoport.tcl`, `doc/twoport_layout.png`) |
+| phase_driver | Four-stage tapered inverter chain for one phase of the two-port section |
+| shunt_driver | The same chain 1.5 times as wide, for one phase of a one-port section |
+| phase_delay | Four-inverter chain that, with the drawn core's drivers, starts each two-port phase about an eighth of the period after the shunt phases |
+| shunt_section | Four 225 um NMOS switches to four MIM path capacitors of 58 units, with four drivers |
+| twoport | Four paths of an input switch, a MIM path capacitor of 29 units and an output switch, with drivers and bias resistors; also drawn in Magic with a grounded shield between paths (`layout/twoport.tcl`, `doc/twoport_layout.png`) |
 | cap_bank | Fixed MIM plus five binary MIM bits with NMOS switches and gate buffers |
 | preamp | AC-coupled common-source stage, off when disabled |
 | envelope_detector | NMOS source follower with two sample switches and hold capacitors |
@@ -159,6 +160,8 @@ quote:
 | `make blocks` | The block benches under `benches/blocks`: T-section .ac, preamplifier gain, comparator offset, the ideal-switch ladder and the power-down current |
 | `make crossings` | The shortest bench of each block at the corner crossings of `crossings/crossings.toml` (design note 15) |
 | `make layout`, `make png` | The Magic layout of twoport, and `doc/twoport_layout.png` from it |
+| `make coupling` | Magic's capacitance extraction of the drawn core, with the largest capacitance between any two path nodes (at most 50 fF) |
+| `make filter-duty` | The filter at typical with a 48% and a 52% clock duty, side by side |
 | `make plots` | The datasheet's plots from the folders of the last whole `signoff run` |
 
 ## 4. Sign-off

@@ -69,10 +69,10 @@ current is a transient's mean at typical on the schematics
 ## 4. Calibration
 
 The logic climbs from start_code towards the code at which the pilot's
-level at rf_in is smallest, then adds the product constant TRIM_OFFSET (0)
-and raises run. The pilot must be -15 dBm (112.5 mV peak open circuit from
-50 ohm) at 400 MHz. Each decision takes eight cycles of the 25 MHz clock
-(320 ns):
+level at rf_in is smallest, then adds the product constant TRIM_OFFSET
+(-3) and raises run. The pilot must be -15 dBm (112.5 mV peak open circuit
+from 50 ohm) at 400 MHz. Each decision takes eight cycles of the 25 MHz
+clock (320 ns):
 
 | Cycles | State | What happens |
 |---|---|---|
@@ -94,12 +94,13 @@ from three codes off the notch makes five decisions, about 2 µs. On the
 transistors at typical both climbs of the calibrate bench ended on the
 notch code with every decision correct (`climb.png`).
 
-The calibrated code is the notch, not the lowest-loss code. At typical the
-filter loses 8.01 dB at the notch code 11 and 6.90 dB at code 5, where every
-filter row is still met, and at ff_cold the model puts the lowest-loss code
-eight codes below the notch. The specification's trim loss row (at most
-0.5 dB above the best code, on the model) is therefore not met; Section 5
-gives the figures.
+The calibrated code is the notch less three codes. The T-sections are
+synthesised with their parasitics (the banks' coil-side capacitance, the
+two-port nodes' loads) so that at every corner this code and both its
+neighbours hold every filter row on the model within 0.5 dB of the
+lowest-loss code that does, and the bank's fixed part places the notch
+within a quarter code of a code and five codes or more from either end of
+the range (`code_table.png`).
 
 ## 5. Performance
 
@@ -149,17 +150,16 @@ The project's own rows:
 ## 6. Noise and linearity
 
 The noise figure is an estimate, since ngspice has no periodic noise
-analysis. Each section is replaced by its linear time-invariant
-equivalent, with the switch resistance from a transistor run at the
-corner, and `.noise` gives its noise at 400 MHz. The four-path folding
-excess comes from a periodic time-domain analysis of the ladder with ideal
-switches at the measured phase width and two-port delay. The estimate
-leaves out the switches' channel noise while they turn on and off, clock
-and driver jitter, noise coupled through the gates, and the bank
-switches. Its ladder loses 6.2 dB at typical where the transistor filter
-loses 8.0 dB, and a passive filter's noise figure is at least its
-available loss, so the filter's noise figure at typical is probably
-nearer 8 dB than the 6.2 dB estimate.
+analysis. The noise bench builds each section's linear time-invariant
+equivalent from the model's parameters at the corner and the calibrated
+code, scales its harmonic-loss elements so that the equivalent loses
+what the model loses there, and runs `.noise` at 400 MHz with every lossy
+element at the corner's temperature. The four-path folding excess over
+that equivalent comes from a periodic time-domain analysis of the ladder
+with ideal switches. The estimate leaves out the switches' channel noise
+while they turn on and off, clock and driver jitter, noise coupled through
+the gates, and the bank switches beyond their thermal share. It follows
+the model's loss, which lies within 0.2 dB of the transistor filter's.
 
 The out-of-band IIP3 is the model's. Two tones at 50 and 100 MHz (or 100
 and 200 MHz) above 400 MHz put a third-order product on 400 MHz. The
@@ -171,13 +171,17 @@ transient of two blockers was run on transistors.
 
 ## 7. Integration
 
-- Coils: each T-section needs one coil of 39.8 nH to ground with a Q of
+- Coils: each T-section needs one coil of 28 nH to ground with a Q of
   100 at 400 MHz (`spice/coil.spice`), outside the chip. The filter's
   figures assume that value; the bank trims the coil's tolerance together
   with the chip's capacitance.
-- Clocks: 800 MHz at clk_in with 50% ± 2% duty, since a duty error becomes
-  a skew between the four phases, and edges near 50 ps from a 50 ohm
-  source. The logic needs 25 MHz.
+- Clocks: 800 MHz at clk_in with edges near 50 ps from a 50 ohm source.
+  A duty error becomes a skew between the four phases: at 48% and 52%
+  duty the worst comb image at typical was -21.0 and -19.5 dBc against
+  -40.6 dBc at 50% (`make filter-duty`, before the re-synthesis of
+  Section 4). The image grows about in proportion to the duty error, so
+  an image below -30 dBc needs a duty within about 0.7% of 50% (a linear
+  estimate from those runs, not simulated). The logic needs 25 MHz.
 - Pilot: -15 dBm at 400 MHz into rf_in during calibration, from the
   receiver's 50 ohm port. A larger pilot turns on the open two-port
   switches and clamps the notch (design-review finding R5).
