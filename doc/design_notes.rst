@@ -714,6 +714,9 @@ ff_cold (8.68 dB) within 0.1 dB of its row. TRIM_OFFSET is therefore 0.
 19. Drawn two-port core
 =======================
 
+The layout described here was redrawn (note 30), and the rejection it cost
+was traced to its drivers' delay (note 31).
+
 ``layout/twoport.tcl`` draws twoport with its four phase drivers in Magic:
 25 equal 30 x 30 um cap_mim_m3_1 units for each path's C2, the four
 arrays in a common-centroid pattern inside a ring of dummy units, each
@@ -1085,6 +1088,9 @@ nodes in magnitude.
 23. Trimmed code and the lowest-loss code
 =========================================
 
+Superseded by notes 26, 27 and 31, which define the best code over every
+filter row and re-synthesise the T-sections so that one trim offset holds.
+
 The model bench takes the best code as the lowest-loss code among those at
 which the model's filter meets the rejection and input-match rows (at
 least 30 dB at 350 and 450 MHz, at most -7 dB from 396 to 404 MHz). The
@@ -1302,7 +1308,7 @@ units in the old counts; the design then took 29 and 58 units of 30 um
      - 17, 16, 16, 22
      - Gaps 0.17, 0.03, 0.01, 0.32 dB; filter at tt 7.41 dB and
        14.16 mW, at ff_cold 17.24 MHz
-   * - 225 um switches, Cfix 24.7 um, offset -4 (the design)
+   * - 225 um switches, Cfix 24.7 um, offset -4 (kept, then note 31)
      - 22.95, 18.91, 19.06, 27.95
      - 18, 16, 14, 22
      - Gaps 0.09, 0.03, 0.01, 0.31 dB; filter at tt 7.24 dB and
@@ -1687,3 +1693,58 @@ the smallest margin is 2.3 mV; the climb still ends on the notch. The
 phase width spread at ff_hot_low is 6.5 ps, over the 5 ps of the own row
 phase_width_spread, because i_b falls 66 ps after phase 3's NAND output
 rises there (note 29); it stands in ``signoff/pending``.
+
+The notch at code 28 at ff_cold then left code 31 three codes away. The
+logic bench's clipped variant clips the detector table at the level of the
+codes four away from the notch, so that a climb from an end code must meet
+a tie; from code 31 it met none and six climbs failed (``signoff sim
+signoff/ankaline.toml logic`` on ``make model-cases`` of that design). A
+fixed part of 27 um (two bank steps more) still left code 31 one code
+beyond the clipped codes at ff_cold, and two climbs failed. The fixed part
+is now 28.3 um (1.62 pF, three steps more than 24 um), which puts every
+notch five codes or more from either end; the logic bench then passes. The
+model bench on the drawn core (``make model-cases``, commit d147d2b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Notch (position)
+     - Calibrated code: loss (dB)
+     - Best code: loss (dB)
+     - Gap (dB)
+     - Window margin
+   * - tt
+     - 20 (19.94)
+     - 17: 6.94
+     - 15: 6.73
+     - 0.21
+     - 2.2 dB, 1.7 MHz
+   * - ss_hot
+     - 16 (15.78)
+     - 13: 6.69
+     - 11: 6.66
+     - 0.03
+     - 1.7 dB, 2.1 MHz
+   * - ss_cold
+     - 16 (15.96)
+     - 13: 6.13
+     - 11: 6.09
+     - 0.04
+     - 1.7 dB, 1.8 MHz
+   * - ff_cold
+     - 25 (24.85)
+     - 22: 7.79
+     - 20: 7.50
+     - 0.29
+     - 2.8 dB, 1.2 MHz
+
+The filter bench on the drawn core at these codes (commit d147d2b, one run
+a corner) gave 7.08 dB, 14.3 MHz, 33.5 dB of rejection, -11.7 dB of S11
+and 12.43 mW at tt, 6.83 dB, 12.0 MHz, 32.9 dB and -10.8 dB at ss_hot, and
+6.28 dB, 12.3 MHz, 33.3 dB and -10.8 dB at ss_cold. Power at typical is
+0.43 mW above the 12 mW that the re-synthesis aimed at. The schematic run
+of note 27 gave 11.73 mW, before the clock generator's resized input
+buffer (note 29) and without the drawn core's wiring; the two were not
+separated.
+
