@@ -8,12 +8,13 @@
 module model_climb;
 
     // ------------------------------------------------------------ code table
-    // S21 on a 1 MHz grid around f0 gives each code's -3 dB band; an edge
-    // beyond the grid leaves the band at twice the grid's reach, which no
-    // bandwidth row allows. S11 is read over the in-band part of the grid.
+    // S21 on a 2 MHz grid around f0, the filter bench's tone spacing, gives
+    // each code's -3 dB band; an edge beyond the grid leaves the band at
+    // twice the grid's reach, which no bandwidth row allows. S11 is read
+    // over the in-band part of the grid.
     localparam real STOP_BAND_HZ  = 50e6;
-    localparam real GRID_STEP_HZ  = 1e6;
-    localparam int  GRID_HALF     = 15;
+    localparam real GRID_STEP_HZ  = 2e6;
+    localparam int  GRID_HALF     = 8;
     localparam int  GRID          = 2 * GRID_HALF + 1;
     localparam real IN_BAND_HZ    = 4e6;
     localparam int  CLIMB_CYCLES  = 2000;

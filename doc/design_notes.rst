@@ -1209,8 +1209,9 @@ which the model holds every filter row: rejection at least 30 dB at 350
 and at 450 MHz, S11 at most -7 dB from 396 to 404 MHz, a -3 dB bandwidth of
 8 to 18 MHz and a centre of 396 to 404 MHz.
 
-For this the model's Icarus run solves the ladder at every code on a 1 MHz
-grid from 385 to 415 MHz and at 350 and 450 MHz, and writes
+For this the model's Icarus run solves the ladder at every code on a 2 MHz
+grid from 384 to 416 MHz (the filter bench's tone spacing) and at 350 and
+450 MHz, and writes
 ``code_table.txt`` into the bench's run folder: loss, both rejections,
 worst S11, bandwidth, centre, the pilot amplitude with the switches open,
 the held detector level, and the code that a climb from that start code
@@ -1218,15 +1219,20 @@ ends on. ``python/ankaline_meas/model.py`` reads the table, picks the best
 code, and prints the trim gap (the worst over the climbs from every start
 code), the window about the calibrated code (own row trim_window) and the
 notch position between codes (own row notch_position). A band edge beyond
-the grid leaves a bandwidth of 32 MHz, which fails the row.
+the grid leaves a bandwidth over 36 MHz, which fails the row.
 
 The switched ladder was solved by Gaussian elimination of the whole
 78-unknown system. It is now folded at the two coil nodes, which carry no
 section, and solved along the chain rf_in, a, b, rf_out with one 13 by 13
 inverse for each node. The figures agree with the old solve to the last
 printed digit, and a solve takes about 0.09 s in Icarus against 0.12 s.
-The grid still costs 33 section computations and 1056 solves, so the
-Icarus part of the model bench takes 104 s at tt against 40 s before.
+A 1 MHz grid (33 section computations and 1056 solves) took 104 s at tt
+and brought CI to 1822 s, because the model bench also runs in the
+bank-bit fault at every corner. The 2 MHz grid (19 section computations
+and 608 solves) takes 64 s and gives the same best, calibrated and window
+codes at the four corners, with bandwidth margins within 0.03 MHz of the
+1 MHz grid's (``signoff sim signoff/ankaline.toml model``, both grids on
+the design of commit 8ddea7f).
 
 The tables of the parameter files in ``tests/cases`` (the blocks of
 commit d43de4a) give the same best codes as before at tt, ss_hot and

@@ -58,57 +58,58 @@ only) and every other cell its schematic, *schematic* where no drawn cell
 takes part, and *model* for the real-number model, whose parameters come
 from block runs on the extracted view at the same corner. The filter runs
 at the code on which the calibration logic's climb on the model ends, from
-the reset code 16: the notch plus TRIM_OFFSET (0).
+the reset code 16: the notch plus TRIM_OFFSET (-3).
 
-Every figure below comes from the CI run of commit ba111ca on a clean
+Every figure below comes from the CI run of commit 8ddea7f on a clean
 clone (`signoff run` of `signoff/ankaline.toml` and `signoff/twoport.toml`,
-whose logs were read for the per-corner values); the calibrate figures are
-its nominal run and five fixed-seed mismatch samples.
+whose run folders were read for the per-corner values); the calibrate
+figures are its nominal run and five fixed-seed mismatch samples.
 
 | Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Calibrated code (notch code) | none | model, extracted blocks | 11 (11) | 9 (9) | 8 (8) | 14 (14) |
-| In-band insertion loss | at most 9 dB | filter, extracted | 8.01 dB | 7.03 dB | 7.46 dB | 8.68 dB |
-| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 10.90 MHz | 8.19 MHz | 8.36 MHz | 13.08 MHz |
-| Passband centre | 396 to 404 MHz | filter, extracted | 401.14 MHz | 401.24 MHz | 401.34 MHz | 401.47 MHz |
-| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 34.3 dB | 31.3 dB | 30.9 dB | 34.8 dB |
-| Worst in-band S11 | at most -7 dB | filter, extracted | -13.0 dB | -14.0 dB | -15.7 dB | -13.6 dB |
-| Supply power | at most 15 mW, at tt | filter, extracted | 9.77 mW | 7.58 mW | 7.84 mW | 12.08 mW |
-| Model loss against transistors, same code | at most 1 dB | filter and model | 0.17 dB (7.84 against 8.01) | 0.16 dB (6.87 against 7.03) | 0.06 dB (7.40 against 7.46) | 0.14 dB (8.83 against 8.68) |
-| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.84 ns | 8.80 ns | 8.12 ns | 7.03 ns |
-| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, schematic | 6.22 dB | 5.78 dB | 6.69 dB | not a row |
-| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 61.3 mV) | not a row | not a row | not a row |
-| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 59.6 to 62.3 mV) | not a row | not a row | not a row |
-| Trim loss gap (best code) | at most 0.5 dB | model | **1.15 dB, missed** (5) | 0.10 dB (8) | 0.00 dB (8) | **2.44 dB, missed** (6) |
-| Out-of-band IIP3, tones at 50 and 100 MHz offset (stretch) | at least 10 dBm | model | 16.4 dBm | 13.1 dBm | 14.7 dBm | 15.8 dBm |
-| Out-of-band IIP3, tones at 100 and 200 MHz offset (stretch) | at least 10 dBm | model | 17.8 dBm | 13.6 dBm | 15.2 dBm | 19.2 dBm |
+| Calibrated code (notch code) | none | model, extracted blocks | 17 (20) | 13 (16) | 13 (16) | 22 (25) |
+| In-band insertion loss | at most 9 dB | filter, extracted | 7.08 dB | 6.28 dB | 6.83 dB | 7.61 dB |
+| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 14.34 MHz | 12.35 MHz | 11.96 MHz | 16.43 MHz |
+| Passband centre | 396 to 404 MHz | filter, extracted | 402.01 MHz | 402.01 MHz | 401.73 MHz | 402.41 MHz |
+| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 33.5 dB | 33.3 dB | 32.9 dB | 35.1 dB |
+| Worst in-band S11 | at most -7 dB | filter, extracted | -11.7 dB | -10.8 dB | -10.8 dB | -12.8 dB |
+| Supply power | at most 15 mW, at tt | filter, extracted | 12.42 mW | 9.63 mW | 9.96 mW | 15.34 mW |
+| Model loss against transistors, same code | at most 1 dB | filter and model | 0.15 dB (6.94 against 7.08) | 0.15 dB (6.13 against 6.28) | 0.14 dB (6.69 against 6.83) | 0.19 dB (7.79 against 7.61) |
+| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.81 ns | 7.49 ns | 8.05 ns | 6.99 ns |
+| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, model blocks | 6.97 dB | 5.63 dB | 7.20 dB | not a row |
+| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 10.3 mV) | not a row | not a row | not a row |
+| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 9.98 to 10.55 mV) | not a row | not a row | not a row |
+| Trim loss gap (best code) | at most 0.5 dB | model | 0.21 dB (15) | 0.04 dB (11) | 0.03 dB (11) | 0.29 dB (20) |
+| Out-of-band IIP3, tones at 50 and 100 MHz offset (stretch) | at least 10 dBm | model | 17.5 dBm | 14.2 dBm | 15.8 dBm | 16.5 dBm |
+| Out-of-band IIP3, tones at 100 and 200 MHz offset (stretch) | at least 10 dBm | model | 19.5 dBm | 14.9 dBm | 16.4 dBm | 20.9 dBm |
 | Logic bench failures | 0 | logic, RTL on the model | 0 (no corner) | | | |
 | Unknown outputs after reset | 0 | logic, RTL | 0 (no corner) | | | |
 | Routing, DRC and antenna violations | 0 | flow, sky130hd | 0 | | | |
-| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.521 ns, 0.098 ns | | | |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.465 ns, 0.097 ns | | | |
 
 The project's own rows:
 
 | Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | Overlap of neighbouring phases | at most 0 ps | phases, schematic | 0 ps | 0 ps | 0 ps | 0 ps |
+| Spread of the four phase widths | at most 5 ps | phases, schematic | 3.4 ps | 1.2 ps | 2.6 ps | 2.8 ps |
+| Worst comb image at 800 MHz - f | at most -30 dBc | filter, extracted | -38.5 dBc | -32.5 dBc | **-29.3 dBc, missed** | -33.4 dBc |
 | Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 | not a row | not a row | not a row |
-| Model climbs from every start code, end against the notch | at most 0 codes | model | 0 | 0 | 0 | 0 |
-| Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 47.2 mV) | 4 (4.4 mV) | 4 (15.1 mV) | 4 (13.7 mV) |
-| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.13 dB | 3.38 dB | 3.57 dB | 2.83 dB |
+| Model climbs from every start code, end against the notch plus the offset | at most 0 codes | model | 0 | 0 | 0 | 0 |
+| Calibrated code and both neighbours off a filter row or over 0.5 dB above the best | at most 0 | model | 0 | 0 | 0 | 0 |
+| Notch distance from the nearest code | at most 0.25 codes | model | 0.06 | 0.05 | 0.22 | 0.15 |
+| Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 11.7 mV) | 4 (9.6 mV) | 4 (5.1 mV) | 4 (9.6 mV) |
+| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | see below | | | |
 
 The noise figure is an estimate: `.noise` of each section's linear
-equivalent, with the switch resistance from a transistor run, plus the
-four-path folding excess of a periodic time-domain analysis of the ladder
-with ideal switches, since ngspice has no periodic noise analysis. It
-leaves out the switches' channel noise while they turn on and off, clock
-and driver jitter, noise coupled through the gates, and the bank
-switches. Its ladder loses 6.18 dB at typical where the transistor filter
-loses 8.01 dB, and a passive filter's noise figure is at least its
-available loss, so the filter's own noise figure at typical is probably
-nearer 8 dB than 6.2 dB: still within the 12 dB row and the 9 dB stretch,
-but the estimate is low. The out-of-band IIP3 is the model's (design note
-22).
+equivalent built from the model's parameters at the corner and the
+calibrated code, with its harmonic-loss elements scaled so that it loses
+what the model loses there, plus the four-path folding excess of a
+periodic time-domain analysis of the ladder with ideal switches, since
+ngspice has no periodic noise analysis. It leaves out the switches'
+channel noise while they turn on and off, clock and driver jitter, noise
+coupled through the gates, and the bank switches beyond their thermal
+share (design note 28).
 
 The model, its block decks and its tests are in design notes 22 to 24,
 the calibration followed by the filter (`make recovery`) in note 25.
@@ -121,18 +122,15 @@ review findings and the test or run that covers each are in
 
 ### Open rows
 
-One row of the specification is not met. The trim loss (at most 0.5 dB
-between the calibrated code and the best code, on the model) misses at tt
-and ff_cold, because the lowest-loss code at which rejection and match
-still hold lies 1 to 8 codes below the notch, a different distance at each
-corner, while the calibration finds the notch. At typical the filter on
-transistors loses 6.90 dB at code 5 against 8.01 dB at the notch code 11.
-No single trim offset keeps every corner within 0.5 dB without breaking
-the input-match row, so `signoff/pending` lists the row with four recorded
-attempts and its best figure (design note 23). One case at a corner
-crossing, a calibration stopping one code off where the notch sits half a
-code from both codes, stays listed there too; it has no three recorded
-attempts.
+Every row of the specification is met. One of the project's own rows is
+not: the worst comb image (the in-band mirror at 800 MHz - f, at most
+-30 dBc) is -29.3 dBc at ss_hot, with the four phase widths within 3.4 ps,
+so its cause is still to be separated. At the corner crossing ff_hot_low
+the phase width spread is 6.5 ps against the 5 ps of the own row. Both
+stand in `signoff/pending` with their figures. With the clock at 48% or
+52% duty the comb image at typical rises to about -20 dBc (design note
+29), so the image row holds only with a duty much closer to 50% than the
+clock input's 2% allows.
 
 ## 3. Commands
 

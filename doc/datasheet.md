@@ -200,13 +200,13 @@ layout.
 | File | What it shows |
 |---|---|
 | `filter_corners.png` | S21 and S11 at each tone of the filter bench, at the four corners, extracted core at the calibrated code |
-| `notch_sweep.png` | The model's pilot level at rf_in with the switches open, and its loss in operation, against code at the four corners |
+| `code_table.png` | The model at every code and corner: the pilot level at rf_in with the switches open, the loss in operation with the codes that hold every filter row, the best code and the calibrated code marked, and the worse rejection |
 | `climb.png` | The calibrate bench at typical on transistors: the code sweep, then climbs from three codes above and below the notch |
 | `twoport_layout.png` | The drawn two-port core with its drivers |
 
 ![S21 and S11 at the four corners](filter_corners.png)
 
-![Notch sweep and loss against code](notch_sweep.png)
+![Model code table at the four corners](code_table.png)
 
 ![Calibration at typical](climb.png)
 
