@@ -1330,13 +1330,16 @@ about the calibrated code holds every row with at least 0.86 dB and
 0.73 MHz of margin (ss_cold's S11 at code 14 and ff_cold's bandwidth at
 code 23).
 
-With the shallower slope of the notch at 28 nH (the bank step is 3.2% of
-C_T at the notch instead of 5.2%), neighbouring codes differ less at rf_in
-(about 2 mV against 5 mV at tt), and the transistor calibrate bench's
-smallest decision margin falls from 61.3 to 12.8 mV at typical (11.5 to
-13.2 mV over five mismatch samples, with 300 um switches, which do not
-take part in calibration). That is 3.7 times the comparator offset's one
-sigma (note 11), against the three times the plan asks for.
+With the shallower slope of the notch at 28 nH (the bank step is about 3%
+of C_T at the notch instead of 5.2%), neighbouring codes differ less at
+rf_in (about 2 mV against 5 mV at tt), and the transistor calibrate
+bench's smallest decision margin falls from 61.3 mV to 12.8 mV at typical
+with the 300 um switches, and to 10.3 mV on the final design (9.98 to
+10.55 mV over five mismatch samples, CI run of commit 8ddea7f). That is
+2.96 times the comparator offset's one sigma (3.49 mV, note 11), just under
+the three times the plan asks for; every decision was still correct. A
+larger preamplifier gain or a wider bank step at the notch would restore
+it, and neither was tried.
 
 28. Noise estimate at the filter's loss
 =======================================

@@ -60,7 +60,7 @@ from block runs on the extracted view at the same corner. The filter runs
 at the code on which the calibration logic's climb on the model ends, from
 the reset code 16: the notch plus TRIM_OFFSET (-3).
 
-Every figure below comes from the CI run of commit 8ddea7f on a clean
+Every figure below comes from the CI run of commit e945ceb on a clean
 clone (`signoff run` of `signoff/ankaline.toml` and `signoff/twoport.toml`,
 whose run folders were read for the per-corner values); the calibrate
 figures are its nominal run and five fixed-seed mismatch samples.
@@ -99,7 +99,8 @@ The project's own rows:
 | Calibrated code and both neighbours off a filter row or over 0.5 dB above the best | at most 0 | model | 0 | 0 | 0 | 0 |
 | Notch distance from the nearest code | at most 0.25 codes | model | 0.06 | 0.05 | 0.22 | 0.15 |
 | Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 11.7 mV) | 4 (9.6 mV) | 4 (5.1 mV) | 4 (9.6 mV) |
-| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | see below | | | |
+| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.16 dB | 3.41 dB | 3.60 dB | 2.84 dB |
+| Largest capacitance between two path nodes of the drawn core | at most 50 fF, not a sign-off row | `make coupling` at commit 28494a2, extraction | 21.4 fF (no corner) | | | |
 
 The noise figure is an estimate: `.noise` of each section's linear
 equivalent built from the model's parameters at the corner and the
@@ -109,15 +110,27 @@ periodic time-domain analysis of the ladder with ideal switches, since
 ngspice has no periodic noise analysis. It leaves out the switches'
 channel noise while they turn on and off, clock and driver jitter, noise
 coupled through the gates, and the bank switches beyond their thermal
-share (design note 28).
+share (design note 28). At the calibrated code the estimate is 6.97,
+7.20 and 5.63 dB at tt, ss_hot and ss_cold, beside the equivalent's
+available loss of 6.84, 6.59 and 6.04 dB and the transistor filter's
+insertion loss of 7.08, 6.83 and 6.28 dB. It follows the model, which
+loses 0.14 to 0.15 dB less than the transistors there, so at typical it
+lies 0.11 dB under the filter's insertion loss; at -20 C a passive
+filter's noise figure lies below its loss, since its lossy elements are
+colder than 290 K.
 
 The model, its block decks and its tests are in design notes 22 to 24,
-the calibration followed by the filter (`make recovery`) in note 25.
-Three filter runs at typical with mismatch (`make filter-mismatch`, design
-note 21) gave losses of 7.95 to 8.04 dB and no failed row. Every leaf
-schematic is drawn with wires on its signal paths, and netgen matched each
-netlist with the one before the redraw (design-review finding R25). The
-review findings and the test or run that covers each are in
+its code table and the best code over every filter row in note 26, and
+the re-synthesis that puts the calibrated code within 0.5 dB of the best
+code at every corner in notes 27 and 31. The calibration followed by the
+filter (`make recovery`) is note 25, whose run predates the re-synthesis
+and was not repeated; so were the three filter runs at typical with
+mismatch (`make filter-mismatch`, note 21, 7.95 to 8.04 dB on the earlier
+design). The transistor calibrate bench's smallest decision margin fell
+from 61.3 to 10.3 mV at typical, because the notch is shallower with the
+28 nH coil (note 27): about three times the comparator's offset sigma.
+Every leaf schematic is drawn with wires on its signal paths. The review
+findings and the test or run that covers each are in
 `doc/design_review.rst`, and the datasheet is `doc/datasheet.md`.
 
 ### Open rows
@@ -178,9 +191,16 @@ two-port core alone: DRC in KLayout and Magic, LVS, extraction, its loss
 at every corner, and a planted layout fault.
 
 A whole CI run (`env HOME=$(mktemp -d) bash .ci/run`) on a clean clone of
-commit ba111ca under `/work` took 1504 s (25 minutes) on an eight-core machine that
-ran nothing else, and ended `SIGNOFF OPEN` for ankaline (only trim_loss
-open) and `SIGNOFF PASS` for twoport, with every planted fault caught.
-The four filter runs took 509 to 901 s each (ff_cold the longest, against a 60-minute time-out, about 2 minutes of each the model's block runs and climb), the four model runs 101 to 161 s (20-minute time-out) and the six calibrate runs 156 to 181 s (30-minute time-out), all side by side; the flow took 94 s and the logic bench 18 s. No run was made on a loaded machine, so whether each bench
-stays under half its time-out at a load of 10 was not checked; the filter
-at ff_cold is the one nearest to it.
+commit e945ceb under `/work` took 1634 s (27 minutes) on an eight-core
+machine that ran nothing else, and ended `SIGNOFF OPEN` for ankaline (only
+the project's comb_image row open, at ss_hot) and `SIGNOFF PASS` for
+twoport, with every planted fault caught and 207 tests passed. The four
+filter runs took 561 to 1024 s each (ff_cold the longest, against a
+60-minute time-out), the four model runs 132 to 169 s (20-minute
+time-out), the three noise runs about 60 s and the six calibrate runs 164
+to 204 s (30-minute time-out), all side by side; the faults took 281 s
+and the twoport configuration about 4 minutes. The run before it, of
+commit 8ddea7f with the model's code table on a 1 MHz grid, took 1822 s.
+No run was made on a loaded machine, so whether each bench stays under
+half its time-out at a load of 10 was not checked; the filter at ff_cold,
+at 17 minutes against 60, is the one nearest to it.

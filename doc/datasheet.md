@@ -16,7 +16,7 @@ start-up by calibration logic that hill-climbs the code against a 400 MHz
 pilot while every filter switch is open.
 
 The filter needs no bias current in the signal path. Its power is the
-clock generator and the switch drivers, 9.8 mW at typical.
+clock generator and the switch drivers, 12.4 mW at typical.
 
 ## 2. Pins
 
@@ -57,7 +57,7 @@ Three modes are set by run, det_enable and the clock, as the table shows.
 
 | Mode | run | det_enable | clk_in | Supply (tt) |
 |---|---|---|---|---|
-| Run | high | low | 800 MHz | 9.8 mW |
+| Run | high | low | 800 MHz | 12.4 mW |
 | Calibration | low | high | stopped or running | the front end only |
 | Power-down | low | low | stopped low | 0.15 µA |
 
@@ -112,40 +112,45 @@ and extracted (capacitance only) with every other cell as its schematic,
 *schematic* is every cell as its schematic, and *model* is the
 real-number model with its parameters from block runs on the extracted
 view at the same corner. Every figure comes from the CI run of commit
-ba111ca on a clean clone. The filter runs at the code the calibration
+e945ceb on a clean clone. The filter runs at the code the calibration
 logic reaches on the model at that corner.
 
 | Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Calibrated code (notch code) | none | model, extracted blocks | 11 (11) | 9 (9) | 8 (8) | 14 (14) |
-| In-band insertion loss | at most 9 dB | filter, extracted | 8.01 dB | 7.03 dB | 7.46 dB | 8.68 dB |
-| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 10.90 MHz | 8.19 MHz | 8.36 MHz | 13.08 MHz |
-| Passband centre | 396 to 404 MHz | filter, extracted | 401.14 MHz | 401.24 MHz | 401.34 MHz | 401.47 MHz |
-| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 34.3 dB | 31.3 dB | 30.9 dB | 34.8 dB |
-| Worst in-band S11 | at most -7 dB | filter, extracted | -13.0 dB | -14.0 dB | -15.7 dB | -13.6 dB |
-| Supply power | at most 15 mW, at tt | filter, extracted | 9.77 mW | 7.58 mW | 7.84 mW | 12.08 mW |
-| Model loss against transistors, same code | at most 1 dB | filter and model | 0.17 dB (7.84 against 8.01) | 0.16 dB (6.87 against 7.03) | 0.06 dB (7.40 against 7.46) | 0.14 dB (8.83 against 8.68) |
-| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.84 ns | 8.80 ns | 8.12 ns | 7.03 ns |
-| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, schematic | 6.22 dB | 5.78 dB | 6.69 dB | not a row |
-| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 61.3 mV) | not a row | not a row | not a row |
-| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 59.6 to 62.3 mV) | not a row | not a row | not a row |
-| Trim loss gap (best code) | at most 0.5 dB | model | **1.15 dB, missed** (5) | 0.10 dB (8) | 0.00 dB (8) | **2.44 dB, missed** (6) |
-| Out-of-band IIP3, tones at 50 and 100 MHz offset (stretch) | at least 10 dBm | model | 16.4 dBm | 13.1 dBm | 14.7 dBm | 15.8 dBm |
-| Out-of-band IIP3, tones at 100 and 200 MHz offset (stretch) | at least 10 dBm | model | 17.8 dBm | 13.6 dBm | 15.2 dBm | 19.2 dBm |
+| Calibrated code (notch code) | none | model, extracted blocks | 17 (20) | 13 (16) | 13 (16) | 22 (25) |
+| In-band insertion loss | at most 9 dB | filter, extracted | 7.08 dB | 6.28 dB | 6.83 dB | 7.61 dB |
+| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 14.34 MHz | 12.35 MHz | 11.96 MHz | 16.43 MHz |
+| Passband centre | 396 to 404 MHz | filter, extracted | 402.01 MHz | 402.01 MHz | 401.73 MHz | 402.41 MHz |
+| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 33.5 dB | 33.3 dB | 32.9 dB | 35.1 dB |
+| Worst in-band S11 | at most -7 dB | filter, extracted | -11.7 dB | -10.8 dB | -10.8 dB | -12.8 dB |
+| Supply power | at most 15 mW, at tt | filter, extracted | 12.42 mW | 9.63 mW | 9.96 mW | 15.34 mW |
+| Model loss against transistors, same code | at most 1 dB | filter and model | 0.15 dB (6.94 against 7.08) | 0.15 dB (6.13 against 6.28) | 0.14 dB (6.69 against 6.83) | 0.19 dB (7.79 against 7.61) |
+| Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.81 ns | 7.49 ns | 8.05 ns | 6.99 ns |
+| Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, model blocks | 6.97 dB | 5.63 dB | 7.20 dB | not a row |
+| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 10.3 mV) | not a row | not a row | not a row |
+| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 9.98 to 10.55 mV) | not a row | not a row | not a row |
+| Trim loss gap (best code) | at most 0.5 dB | model | 0.21 dB (15) | 0.04 dB (11) | 0.03 dB (11) | 0.29 dB (20) |
+| Out-of-band IIP3, tones at 50 and 100 MHz offset (stretch) | at least 10 dBm | model | 17.5 dBm | 14.2 dBm | 15.8 dBm | 16.5 dBm |
+| Out-of-band IIP3, tones at 100 and 200 MHz offset (stretch) | at least 10 dBm | model | 19.5 dBm | 14.9 dBm | 16.4 dBm | 20.9 dBm |
 | Logic bench failures | 0 | logic, RTL on the model | 0 (no corner) | | | |
 | Unknown outputs after reset | 0 | logic, RTL | 0 (no corner) | | | |
 | Routing, DRC and antenna violations | 0 | flow, sky130hd | 0 | | | |
-| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.521 ns, 0.098 ns | | | |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.465 ns, 0.097 ns | | | |
 
 The project's own rows:
 
 | Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | Overlap of neighbouring phases | at most 0 ps | phases, schematic | 0 ps | 0 ps | 0 ps | 0 ps |
+| Spread of the four phase widths | at most 5 ps | phases, schematic | 3.4 ps | 1.2 ps | 2.6 ps | 2.8 ps |
+| Worst comb image at 800 MHz - f | at most -30 dBc | filter, extracted | -38.5 dBc | -32.5 dBc | **-29.3 dBc, missed** | -33.4 dBc |
 | Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 | not a row | not a row | not a row |
-| Model climbs from every start code, end against the notch | at most 0 codes | model | 0 | 0 | 0 | 0 |
-| Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 47.2 mV) | 4 (4.4 mV) | 4 (15.1 mV) | 4 (13.7 mV) |
-| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.13 dB | 3.38 dB | 3.57 dB | 2.83 dB |
+| Model climbs from every start code, end against the notch plus the offset | at most 0 codes | model | 0 | 0 | 0 | 0 |
+| Calibrated code and both neighbours off a filter row or over 0.5 dB above the best | at most 0 | model | 0 | 0 | 0 | 0 |
+| Notch distance from the nearest code | at most 0.25 codes | model | 0.06 | 0.05 | 0.22 | 0.15 |
+| Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 11.7 mV) | 4 (9.6 mV) | 4 (5.1 mV) | 4 (9.6 mV) |
+| Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.16 dB | 3.41 dB | 3.60 dB | 2.84 dB |
+| Largest capacitance between two path nodes of the drawn core | at most 50 fF, not a sign-off row | `make coupling` at commit 28494a2, extraction | 21.4 fF (no corner) | | | |
 
 ## 6. Noise and linearity
 
@@ -213,4 +218,4 @@ layout.
 ![Two-port core layout](twoport_layout.png)
 
 The plots above were drawn by `make plots SIGNOFF_RUN=...` from the CI run
-of commit ba111ca on a clean clone.
+of commit e945ceb on a clean clone; the layout view by `make png` at that commit.
