@@ -34,7 +34,6 @@ module model_climb;
 
     // ------------------------------------------------------------ one climb
     int final_code[CODES];
-    int unfinished;
 
     task automatic climb(input int from, output int ended);
         int cycles;

@@ -548,13 +548,7 @@ module ankaline_model (
         return -magnitude_db(2.0 * volt_r[RF_OUT], 2.0 * volt_i[RF_OUT]);
     endfunction
 
-    // S11 = 2 V(rf_in) - 1
-    function automatic real s11_at(input int bank_code, input real offset);
-        ladder(bank_code, offset, 1'b1, 1'b0);
-        return magnitude_db(2.0 * volt_r[RF_IN] - 1.0, 2.0 * volt_i[RF_IN]);
-    endfunction
-
-    // Both from one solve
+    // Insertion loss and S11 = 2 V(rf_in) - 1 from one solve
     task automatic response_at(input int bank_code, input real offset,
                                output real loss, output real s11);
         ladder(bank_code, offset, 1'b1, 1'b0);

@@ -432,10 +432,15 @@ def row_margins(table):
     return decibels, megahertz
 
 
+def holding_codes(table):
+    """True at each code where the model holds every filter row."""
+    decibels, megahertz = row_margins(table)
+    return (decibels >= 0) & (megahertz >= 0)
+
+
 def best_code(table):
     """Lowest-loss code at which the model holds every filter row."""
-    decibels, megahertz = row_margins(table)
-    holding = np.nonzero((decibels >= 0) & (megahertz >= 0))[0]
+    holding = np.nonzero(holding_codes(table))[0]
     if not len(holding):
         raise MeasurementError("no code holds every filter row on the model")
     return int(holding[np.argmin(table["loss_db"][holding])])
@@ -454,10 +459,10 @@ def trim_figures(table, trimmed, notch, trim_offset):
     ends = table["climb_end"].astype(int)
     target = min(max(notch + trim_offset, 0), CODES - 1)
     decibels, megahertz = row_margins(table)
+    holding = holding_codes(table)
     window = [code for code in (trimmed - 1, trimmed, trimmed + 1) if 0 <= code < CODES]
     failures = 3 - len(window) + sum(
-        1 for code in window
-        if decibels[code] < 0 or megahertz[code] < 0 or loss[code] - loss[best] > TRIM_LOSS_DB)
+        1 for code in window if not holding[code] or loss[code] - loss[best] > TRIM_LOSS_DB)
     position = notch_position(table["notch_mv"])
     return {
         "best_code": best,

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .filter import LATE_START_S, TONES_MHZ, WINDOW_S, clip, phasors
-from .model import best_code, read_code_table, row_margins
+from .model import best_code, holding_codes, read_code_table
 from .wrdata import MeasurementError, read_wrdata
 
 CORNERS    = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -77,8 +77,7 @@ def plot_codes(run, output):
         folder = Path(run) / "model" / corner
         table = read_code_table(folder / "code_table.txt")
         codes = table["code"]
-        decibels, megahertz = row_margins(table)
-        held = (decibels >= 0) & (megahertz >= 0)
+        held = holding_codes(table)
         worse = np.minimum(table["rejection_350_db"], table["rejection_450_db"])
         line, = loss.plot(codes, table["loss_db"], linewidth=1, label=corner)
         colour = line.get_color()
