@@ -19,6 +19,10 @@ LOSS_DB    = 5.2
 REFLECTION = 0.85
 STOP_S     = 1.25e-6
 POWER_W    = 8.5e-3
+OUTER      = 3.16
+SUPPLY_V   = 1.62
+PERIOD_S   = 2.5e-9
+EDGE_S     = 60e-12
 
 
 # ---------------------------------------------------------------- reference filter
@@ -43,10 +47,30 @@ def db(value):
     return 20 * np.log10(np.abs(value))
 
 
+def gate(time, start, width):
+    """A 400 MHz switch gate: linear edges of EDGE_S, width at half the supply."""
+    phase = np.mod(time - start + EDGE_S / 2, PERIOD_S)
+    rise = np.clip(phase / EDGE_S, 0, 1)
+    fall = np.clip((width + EDGE_S - phase) / EDGE_S, 0, 1)
+    return SUPPLY_V * np.minimum(rise, fall)
+
+
+def gate_columns(time, twoport_widths=(0.525e-9,) * 4, shunt_widths=(0.53e-9,) * 4,
+                 delay=200e-12):
+    """The gate columns of the filter file, phase k starting k quarter periods late."""
+    columns = {"v(vdd)": np.full(time.size, SUPPLY_V)}
+    for k in range(4):
+        start = 0.1e-9 + k * PERIOD_S / 4
+        columns[meas.SHUNT_GATES[k]] = gate(time, start, shunt_widths[k])
+        columns[meas.TWOPORT_GATES[k]] = gate(time, start + delay, twoport_widths[k])
+    return columns
+
+
 # ---------------------------------------------------------------- file writer
 def write_multitone(path, centre_mhz=400.7, bandwidth_mhz=13.3, step=0.25e-9,
-                    header=meas.COLUMNS, rows=None, tones_mhz=meas.TONES_MHZ,
-                    jitter=0.0, growth_per_s=0.0, image_dbc=None, stop=STOP_S):
+                    header=meas.COLUMNS + meas.GATE_COLUMNS, rows=None,
+                    tones_mhz=meas.TONES_MHZ, jitter=0.0, growth_per_s=0.0,
+                    image_dbc=None, empty_uv=0.0, stop=STOP_S):
     count = int(round(stop / step)) + 1
     time = np.arange(count) * step
     if jitter:
@@ -57,17 +81,27 @@ def write_multitone(path, centre_mhz=400.7, bandwidth_mhz=13.3, step=0.25e-9,
     s21, s11 = butterworth(tones, centre_mhz, bandwidth_mhz)
     k = np.arange(tones.size)
     phase = -np.pi * k * (k - 1) / tones.size
+    # the deck's outer comb and stop-band tones are 10 dB above the rest
+    amplitude = np.where(np.abs(tones - 400) >= 10, OUTER * AMPLITUDE, AMPLITUDE)
 
-    carrier = AMPLITUDE * np.exp(1j * (2e6 * np.pi * np.outer(time, tones) + phase))
+    carrier = amplitude * np.exp(1j * (2e6 * np.pi * np.outer(time, tones) + phase))
     source = carrier.real.sum(axis=1)
     rf_in = (carrier * (1 + s11) / 2).real.sum(axis=1)
     rf_out = (carrier * s21 / 2).real.sum(axis=1) * (1 + growth_per_s * time)
     if image_dbc is not None:
-        # each comb tone's image at 800 MHz - f, image_dbc below it
+        # each comb tone's image at 800 MHz - f, image_dbc below it, or
+        # that tone's own level where image_dbc maps tones to levels
         comb = np.isin(tones, meas.COMB_MHZ)
-        image = (AMPLITUDE * np.abs(s21[comb]) / 2 * 10 ** (image_dbc / 20)
+        levels = (np.array([image_dbc[tone] for tone in tones[comb]])
+                  if isinstance(image_dbc, dict) else image_dbc)
+        image = (amplitude[comb] * np.abs(s21[comb]) / 2 * 10 ** (levels / 20)
                  * np.cos(2e6 * np.pi * np.outer(time, 800 - tones[comb]) + 0.3))
         rf_out += image.sum(axis=1)
+    if empty_uv:
+        # a floor of empty_uv on every empty bin, phases spread
+        bins = np.asarray(meas.EMPTY_MHZ)
+        rf_out += (empty_uv * 1e-6 * np.cos(2e6 * np.pi * np.outer(time, bins)
+                                            + np.arange(bins.size))).sum(axis=1)
     power = POWER_W + 1e-3 * np.sin(2 * np.pi * 400e6 * time)
 
     # settling differs, so a window read too early moves every figure
@@ -78,6 +112,7 @@ def write_multitone(path, centre_mhz=400.7, bandwidth_mhz=13.3, step=0.25e-9,
 
     columns = {"time": time, "v(src)": source, "v(rf_in)": rf_in,
                "v(rf_out)": rf_out, "supply_power": power}
+    columns.update(gate_columns(time))
     table = np.column_stack([columns[name] for name in header])
     with open(path, "w") as stream:
         stream.write(" " + " ".join(f"{name:<15}" for name in header) + "\n")
@@ -109,6 +144,26 @@ def test_tone_plan_has_no_image_on_a_tone():
     assert not [tone for tone in tones if 800 - tone in tones]
     assert not [tone for tone in tones if tone % 400 == 0]
     assert all(float(tone).is_integer() for tone in tones)
+
+
+def test_empty_bins_hold_no_tone_or_image():
+    tones = set(meas.TONES_MHZ)
+    images = {800 - tone for tone in tones}
+    assert len(meas.EMPTY_MHZ) >= 20
+    assert not tones & set(meas.EMPTY_MHZ)
+    assert not images & set(meas.EMPTY_MHZ)
+
+
+@pytest.mark.parametrize("floor_uv", [0.0, 40.0])
+def test_empty_bin_level(tmp_path, floor_uv):
+    # a fine step, since straight lines between coarse samples of the floor
+    # would read it 3.5% low
+    path = write_multitone(tmp_path / "filter.txt", empty_uv=floor_uv, step=50e-12)
+    figures = meas.measure(path)
+    assert figures["empty_bin_uv"] == pytest.approx(floor_uv, abs=0.5)
+    # the floor leaves the tones' figures alone
+    assert figures["insertion_loss_db"] == pytest.approx(
+        expected(400.7, 13.3)["insertion_loss_db"], abs=0.01)
 
 
 def test_phasor_of_one_tone(tmp_path):
@@ -176,6 +231,23 @@ def test_image_level(tmp_path, level):
     assert meas.measure(path)["image_dbc"] == pytest.approx(level, abs=0.1)
 
 
+def test_image_names_its_tone(tmp_path):
+    # one tone's image 20 dB above the rest, at each end of the comb in turn
+    comb = sorted(meas.COMB_MHZ)
+    in_band = [tone for tone in comb if meas.IN_BAND_MHZ[0] <= tone <= meas.IN_BAND_MHZ[1]]
+    for worst in (comb[0], comb[-1]):
+        levels = {tone: -60.0 for tone in comb}
+        levels[worst] = -40.0
+        levels[in_band[0]] = -50.0
+        path = write_multitone(tmp_path / "filter.txt", image_dbc=levels)
+        figures = meas.measure(path)
+        assert figures["image_dbc"] == pytest.approx(-40, abs=0.2)
+        assert figures["image_tone_mhz"] == worst
+        assert figures["in_band_image_dbc"] == pytest.approx(-50, abs=0.2)
+        assert figures[f"image_{worst:g}_dbc"] == pytest.approx(-40, abs=0.2)
+        assert figures[f"image_{in_band[-1]:g}_dbc"] == pytest.approx(-60, abs=0.5)
+
+
 def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     write_multitone(tmp_path / "filter.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -216,6 +288,49 @@ def test_s11_takes_worst_in_band_tone(worst, other):
     assert figures["s11_db"] == pytest.approx(-8, abs=1e-6)
 
 
+# ---------------------------------------------------------------- switch gates
+def gate_data(step=5e-12, **widths):
+    time = np.arange(0.0, STOP_S + step / 2, step)
+    data = {"time": time}
+    data.update(gate_columns(time, **widths))
+    return data
+
+
+@pytest.mark.parametrize("twoport", [(0.520e-9, 0.530e-9, 0.525e-9, 0.535e-9),
+                                     (0.535e-9, 0.525e-9, 0.530e-9, 0.520e-9)])
+def test_gate_widths_and_delay(twoport):
+    shunt = (0.531e-9, 0.534e-9, 0.532e-9, 0.533e-9)
+    figures = meas.gate_figures(gate_data(twoport_widths=twoport, shunt_widths=shunt),
+                                meas.LATE_START_S, meas.LATE_START_S + meas.WINDOW_S)
+    for k in range(4):
+        assert figures[f"twoport_ph{k}_width_ns"] == pytest.approx(twoport[k] * 1e9, abs=1e-4)
+        assert figures[f"shunt_ph{k}_width_ns"] == pytest.approx(shunt[k] * 1e9, abs=1e-4)
+    assert figures["twoport_width_spread_ps"] == pytest.approx(15.0, abs=0.1)
+    assert figures["shunt_width_spread_ps"] == pytest.approx(3.0, abs=0.1)
+    # the rises are 200 ps apart; the falls differ by the widths as well
+    assert figures["twoport_delay_ps"] == pytest.approx(200.0, abs=0.1)
+
+
+def test_gate_delay_is_after_the_shunt_rise():
+    data = gate_data(delay=-150e-12)
+    figures = meas.gate_figures(data, meas.LATE_START_S, meas.LATE_START_S + meas.WINDOW_S)
+    assert figures["twoport_delay_ps"] == pytest.approx(2500.0 - 150.0, abs=0.1)
+
+
+def test_gate_that_never_switches():
+    data = gate_data()
+    data[meas.TWOPORT_GATES[2]] = np.zeros(data["time"].size)
+    with pytest.raises(MeasurementError, match="gate2.* 0 pulses"):
+        meas.gate_figures(data, meas.LATE_START_S, meas.LATE_START_S + meas.WINDOW_S)
+
+
+def test_missing_gate_column(tmp_path):
+    header = meas.COLUMNS + meas.GATE_COLUMNS[:-1]
+    path = write_multitone(tmp_path / "filter.txt", header=header)
+    with pytest.raises(MeasurementError, match="missing column v\\(xdut.xshunt_in.gate3\\)"):
+        meas.measure(path)
+
+
 # ---------------------------------------------------------------- bad input
 def test_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
@@ -230,9 +345,9 @@ def test_missing_column(tmp_path):
 
 
 @pytest.mark.parametrize("bad, message", [
-    ("1.0e-9 2.0e-3 x.0e-3 1.0e-3 8.0e-3", "not numeric"),
+    ("1.0e-9 2.0e-3 x.0e-3 1.0e-3 8.0e-3" + " 0.9" * 9, "not numeric"),
     ("1.0e-9 2.0e-3 1.0e-3 8.0e-3", "has 4 fields"),
-    ("1.0e-9 2.0e-3 nan 1.0e-3 8.0e-3", "NaN"),
+    ("1.0e-9 2.0e-3 nan 1.0e-3 8.0e-3" + " 0.9" * 9, "NaN"),
 ])
 def test_garbled_line(tmp_path, bad, message):
     path = write_multitone(tmp_path / "filter.txt")

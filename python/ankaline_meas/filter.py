@@ -22,6 +22,11 @@ REJECTION_MHZ   = (350.0, 449.0)
 TONES_MHZ       = tuple(sorted(COMB_MHZ + REJECTION_MHZ))
 IN_BAND_MHZ     = (396.0, 404.0)
 
+# Bins beside the comb that hold no tone and no tone's image. What the
+# transient leaves there is its floor, against which a skirt tone's image
+# is read.
+EMPTY_MHZ       = tuple(float(bin) for bin in list(range(370, 384)) + list(range(417, 431)))
+
 # ---------------------------------------------------------------- windows
 WINDOW_S        = 1e-6
 LATE_START_S    = 0.25e-6
@@ -29,6 +34,9 @@ EARLY_START_S   = 0.125e-6
 EDGE_DROP_DB    = 3.0
 MISSING_TONE    = 0.1
 COLUMNS         = ("time", "v(src)", "v(rf_in)", "v(rf_out)", "supply_power")
+TWOPORT_GATES   = tuple(f"v(xdut.xtwoport.gate{k})" for k in range(4))
+SHUNT_GATES     = tuple(f"v(xdut.xshunt_in.gate{k})" for k in range(4))
+GATE_COLUMNS    = ("v(vdd)",) + TWOPORT_GATES + SHUNT_GATES
 FIGURES         = ("insertion_loss_db", "bandwidth_mhz", "centre_mhz",
                    "rejection_db", "s11_db", "power_mw")
 DRIFTS          = ("insertion_loss_db", "bandwidth_mhz", "centre_mhz",
@@ -172,11 +180,91 @@ def figures_from_responses(tones_mhz, s21, s11, power_w):
     return figures
 
 
-def image_level_db(tones_mhz, output, image):
-    """Worst comb image at 2 x 400 MHz - f against its own tone, in dBc."""
+def image_levels_db(tones_mhz, output, image):
+    """Each comb tone's image at 2 x 400 MHz - f against the tone, in dBc."""
     comb = np.isin(tones_mhz, COMB_MHZ)
     ratio = np.abs(image[comb]) / np.abs(output[comb])
-    return float(20.0 * np.log10(np.max(ratio)))
+    with np.errstate(divide="ignore"):
+        return dict(zip(np.asarray(tones_mhz)[comb].tolist(), 20.0 * np.log10(ratio)))
+
+
+def image_figures(levels):
+    """Worst image over the comb and over the in-band tones, with each tone's."""
+    tones = sorted(levels)
+    worst = max(tones, key=lambda tone: levels[tone])
+    in_band = [tone for tone in tones if IN_BAND_MHZ[0] <= tone <= IN_BAND_MHZ[1]]
+    if not in_band:
+        raise MeasurementError("no comb tone lies in the in-band range")
+    figures = {
+        "image_dbc":         float(levels[worst]),
+        "image_tone_mhz":    float(worst),
+        "in_band_image_dbc": float(max(levels[tone] for tone in in_band)),
+    }
+    for tone in tones:
+        figures[f"image_{tone:g}_dbc"] = float(levels[tone])
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite ({value})")
+    return figures
+
+
+# ---------------------------------------------------------------- switch gates
+def edges(time, values, level):
+    """Rising and falling crossings of level, interpolated between samples."""
+    high = values > level
+    found = np.flatnonzero(high[1:] != high[:-1])
+    fraction = (level - values[found]) / (values[found + 1] - values[found])
+    instants = time[found] + fraction * (time[found + 1] - time[found])
+    rising = high[found + 1]
+    return instants[rising], instants[~rising]
+
+
+def pulse_widths(rises, falls):
+    """Width of every pulse that starts and ends inside the window."""
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.asarray(widths)
+
+
+def gate_figures(data, start, stop):
+    """Width of each switch gate at half the supply, spreads and two-port delay.
+
+    The widths are averaged over the window, and the delay is that of each
+    two-port gate's rise after the input one-port gate of the same phase.
+    """
+    time, supply = clip(data["time"], data["v(vdd)"], start, stop)
+    half = 0.5 * mean(time, supply)
+    least = int(0.5 * (stop - start) * CLOCK_MHZ * 1e6)
+    figures = {}
+    timing = {}
+    for section, columns in (("twoport", TWOPORT_GATES), ("shunt", SHUNT_GATES)):
+        widths = []
+        for phase, column in enumerate(columns):
+            rises, falls = edges(*clip(data["time"], data[column], start, stop), half)
+            pulses = pulse_widths(rises, falls)
+            if pulses.size < least:
+                raise MeasurementError(
+                    f"{column} gives {pulses.size} pulses in the window, fewer than {least}")
+            timing[section, phase] = rises
+            widths.append(float(np.mean(pulses)))
+            figures[f"{section}_ph{phase}_width_ns"] = widths[-1] * 1e9
+        figures[f"{section}_width_spread_ps"] = (max(widths) - min(widths)) * 1e12
+
+    period = 1e-6 / CLOCK_MHZ
+    delays = []
+    for phase in range(4):
+        shunt, twoport = timing["shunt", phase], timing["twoport", phase]
+        for rise in shunt:
+            later = twoport[(twoport > rise) & (twoport < rise + period)]
+            if later.size:
+                delays.append(later[0] - rise)
+    if len(delays) < 4 * least:
+        raise MeasurementError(f"only {len(delays)} two-port rises follow a one-port rise")
+    figures["twoport_delay_ps"] = float(np.mean(delays)) * 1e12
+    return figures
 
 
 def window_figures(data, start):
@@ -198,23 +286,26 @@ def window_figures(data, start):
     time, rf_out = clip(data["time"], data["v(rf_out)"], start, stop)
     images_mhz = [2 * CLOCK_MHZ - tone for tone in TONES_MHZ]
     image = phasors(time, rf_out, images_mhz)
+    empty = phasors(time, rf_out, EMPTY_MHZ)
     rf_out = phasors(time, rf_out, TONES_MHZ)
     time, power = clip(data["time"], data["supply_power"], start, stop)
 
     s21 = 2.0 * rf_out / carried
     s11 = 2.0 * rf_in / carried - 1.0
     figures = figures_from_responses(TONES_MHZ, s21, s11, mean(time, power))
-    return figures, image_level_db(np.asarray(TONES_MHZ), rf_out, image)
+    figures["empty_bin_uv"] = float(np.sqrt(np.mean(np.abs(empty) ** 2))) * 1e6
+    return figures, image_levels_db(np.asarray(TONES_MHZ), rf_out, image)
 
 
 def measure(path):
-    data = read_wrdata(path, COLUMNS)
-    figures, image = window_figures(data, LATE_START_S)
+    data = read_wrdata(path, COLUMNS + GATE_COLUMNS)
+    figures, images = window_figures(data, LATE_START_S)
     early, _ = window_figures(data, EARLY_START_S)
-    figures["image_dbc"] = image
     for name in DRIFTS:
         stem, unit = name.rsplit("_", 1)
         figures[f"{stem}_drift_{unit}"] = figures[name] - early[name]
+    figures.update(image_figures(images))
+    figures.update(gate_figures(data, LATE_START_S, LATE_START_S + WINDOW_S))
     return figures
 
 

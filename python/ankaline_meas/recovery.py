@@ -11,7 +11,7 @@ import numpy as np
 
 from .command import run
 from .filter import COLUMNS as FILTER_COLUMNS
-from .filter import DRIFTS, EARLY_START_S, LATE_START_S, WINDOW_S, window_figures
+from .filter import DRIFTS, EARLY_START_S, LATE_START_S, WINDOW_S, image_figures, window_figures
 from .wrdata import MeasurementError, read_wrdata
 
 # ---------------------------------------------------------------- bench plan
@@ -98,12 +98,12 @@ def figures(folder):
     start_code, code, rise = climb(data)
 
     # both windows are timed from run rising, as the filter bench's are from 0
-    measured, image = window_figures(data, rise + LATE_START_S)
+    measured, images = window_figures(data, rise + LATE_START_S)
     early, _ = window_figures(data, rise + EARLY_START_S)
 
     values = {"start_code": start_code, "code": code, "run_rise_us": rise * 1e6}
     values.update(measured)
-    values["image_dbc"] = image
+    values["image_dbc"] = image_figures(images)["image_dbc"]
     for name in DRIFTS:
         stem, unit = name.rsplit("_", 1)
         values[f"{stem}_drift_{unit}"] = measured[name] - early[name]
