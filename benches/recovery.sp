@@ -38,7 +38,7 @@ Ankaline climb from three codes above the notch, then the multitone
 
 * 20 mV peak open circuit is -30 dBm for each comb tone, 63.2 mV is -20 dBm.
 .param   amp        = 20m
-.param   amp_stop   = 63.2m
+.param   amp_high   = 63.2m
 
 * ---------------------------------------------------------------- supply and clocks
 * The 800 MHz clock runs from the start and reaches clk_in through a gate
@@ -56,12 +56,12 @@ rsystem  sys_src    sys_clk 50
 vpilot   pilot      0 sin(0 {pilot} {pilot_hz})
 
 * ---------------------------------------------------------------- tones
-* The comb and phases of the filter bench: even offsets below 400 MHz, odd
-* ones above, 449 MHz for 450 MHz, Schroeder phases.
-vtone1   comb       tone1  sin(0 {amp} 384e6 0 0 {180*1*0/18})
-vtone2   tone1      tone2  sin(0 {amp} 386e6 0 0 {180*2*1/18})
-vtone3   tone2      tone3  sin(0 {amp} 388e6 0 0 {180*3*2/18})
-vtone4   tone3      tone4  sin(0 {amp} 390e6 0 0 {180*4*3/18})
+* The comb, levels and phases of the filter bench: even offsets below
+* 400 MHz, odd ones above, 449 MHz for 450 MHz, Schroeder phases.
+vtone1   comb       tone1  sin(0 {amp_high} 384e6 0 0 {180*1*0/18})
+vtone2   tone1      tone2  sin(0 {amp_high} 386e6 0 0 {180*2*1/18})
+vtone3   tone2      tone3  sin(0 {amp_high} 388e6 0 0 {180*3*2/18})
+vtone4   tone3      tone4  sin(0 {amp_high} 390e6 0 0 {180*4*3/18})
 vtone5   tone4      tone5  sin(0 {amp} 392e6 0 0 {180*5*4/18})
 vtone6   tone5      tone6  sin(0 {amp} 394e6 0 0 {180*6*5/18})
 vtone7   tone6      tone7  sin(0 {amp} 396e6 0 0 {180*7*6/18})
@@ -71,11 +71,11 @@ vtone10  tone9      tone10 sin(0 {amp} 403e6 0 0 {180*10*9/18})
 vtone11  tone10     tone11 sin(0 {amp} 405e6 0 0 {180*11*10/18})
 vtone12  tone11     tone12 sin(0 {amp} 407e6 0 0 {180*12*11/18})
 vtone13  tone12     tone13 sin(0 {amp} 409e6 0 0 {180*13*12/18})
-vtone14  tone13     tone14 sin(0 {amp} 411e6 0 0 {180*14*13/18})
-vtone15  tone14     tone15 sin(0 {amp} 413e6 0 0 {180*15*14/18})
-vtone16  tone15     tone16 sin(0 {amp} 415e6 0 0 {180*16*15/18})
-vtone17  tone16     tone17 sin(0 {amp_stop} 350e6 0 0 {180*17*16/18})
-vtone18  tone17     0      sin(0 {amp_stop} 449e6 0 0 {180*18*17/18})
+vtone14  tone13     tone14 sin(0 {amp_high} 411e6 0 0 {180*14*13/18})
+vtone15  tone14     tone15 sin(0 {amp_high} 413e6 0 0 {180*15*14/18})
+vtone16  tone15     tone16 sin(0 {amp_high} 415e6 0 0 {180*16*15/18})
+vtone17  tone16     tone17 sin(0 {amp_high} 350e6 0 0 {180*17*16/18})
+vtone18  tone17     0      sin(0 {amp_high} 449e6 0 0 {180*18*17/18})
 
 * ---------------------------------------------------------------- source and load
 * done hands the 50 ohm source over from the pilot to the comb in 50 ps.
