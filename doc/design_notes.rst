@@ -1757,3 +1757,87 @@ of note 27 gave 11.73 mW, before the clock generator's resized input
 buffer (note 29) and without the drawn core's wiring; the two were not
 separated.
 
+
+33. Comb image at the skirt and the transient's floor
+=====================================================
+
+The comb image row missed at ss_hot (-29.3 dBc on the extracted core at
+code 13, commit 5f479d5) with the four phase widths within 3.4 ps. The
+filter bench now prints the image of every comb tone and the width of
+each switch gate of the drawn core and of the input one-port section from
+the same transient. Run at ss_hot on that design (``signoff sim
+signoff/ankaline.toml filter --corner ss_hot``), the image against its
+own tone grew steadily up the upper skirt, while every in-band tone's
+image lay at -49 to -56 dBc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone (MHz)
+     - S21 (dB)
+     - Image (dBc)
+     - Level at the image bin (uV)
+   * - 384
+     - -25.9
+     - -31.7
+     - 13.1
+   * - 411
+     - -14.8
+     - -41.6
+     - 15.2
+   * - 413
+     - -18.4
+     - -33.9
+     - 24.3
+   * - 415
+     - -21.6
+     - -29.3
+     - 28.4
+
+The bins beside the comb that hold no tone and no image (370 to 383 and
+417 to 430 MHz) read 1 to 31 uV at rf_out in the same window, 29.7 and
+31.0 uV at 383 and 382 MHz. The image of a skirt tone was therefore the
+transient's floor read against a tone 20 dB down. The gates did not set
+it: the two-port gates were 0.457 to 0.460 ns wide (spread 2.2 ps) and the
+one-port gates 0.488 to 0.490 ns (1.8 ps), with a two-port delay of
+375 ps. The phases bench, whose drivers carry wire estimates, gives 0.477
+to 0.479 ns and 280 ps there, so the drawn core adds about 95 ps and
+narrows its phases by 20 ps, as note 31 found, without unequal widths.
+
+Three variants of the filter deck at ss_hot separated the floor:
+
+- Every tone 6 dB lower (``amp`` 10 mV, the stop-band tones 31.6 mV): the
+  empty bins kept 3 to 27 uV and the worst image was -31.7 dBc. The floor
+  does not follow the tones, so it is neither a third-order product of
+  the comb, which also lands on the image bins, nor an image.
+- A comb on offsets of 2 modulo 3 MHz (384 to 417 MHz in 3 MHz steps,
+  with 351 and 450 MHz), on which no third-order product can reach an
+  image bin: the worst image was -26.2 dBc, that of 417 MHz, whose output
+  of 0.60 mV stood against 29.5 uV at its image bin.
+- reltol 1e-4 instead of 1e-3: the transient ran past the model driver's
+  1200 s limit for one ngspice run, against about 11 minutes at 1e-3, so
+  its floor was not read and it was not kept.
+
+The outer comb tones (384 to 390 and 411 to 415 MHz) are now at -20 dBm,
+like the stop-band tones of note 17, so that a skirt tone's output stands
+about 10 dB further above the floor. At ss_hot the worst image is then
+-42.8 dBc (386 MHz), the 415 MHz tone's -48.7 dBc and the in-band worst
+-50.9 dBc, with a mean empty-bin level of 8.8 uV (printed as
+``empty_bin_uv``). Loss, bandwidth, centre and S11 moved by 0.03 dB,
+0.01 MHz, 0.01 MHz and 0.02 dB, and the rejection by -0.45 dB to
+32.5 dB, which is about the spread of the 350 MHz tone's own reading,
+whose output is 0.34 mV. The bench cannot see an image below about
+-45 dBc on a skirt tone or -50 dBc in band, and the nominal design lies
+below both at 50% clock duty. What the clock's duty and mismatch do to
+the image is not changed by this (design-review findings R36 and R41).
+
+With the clock at 48% and 52% duty (``make filter-duty``, typical,
+extracted core at code 17, this bench) the drawn core's gates alternate
+0.539 and 0.491 ns (spread 50.8 ps) and 0.486 and 0.544 ns (57.4 ps),
+the worst comb image is -20.2 and -19.1 dBc (both at 388 MHz), the
+in-band worst -27.2 and -27.0 dBc, and the loss 7.08 and 7.10 dB. Each
+phase ends on an edge of clk_in, so alternate widths differ by
+(2D - 1) T_in, 25 ps for each percent of duty error, and these images are
+real: they stand 20 to 30 dB above the floor. The clock input's
+50% ± 2% therefore cannot hold the image row without a duty-cycle
+corrector ahead of the divider.

@@ -306,11 +306,15 @@ yet in the design.
        buffer loaded pclk_b only, and the input buffer and splitter
        skewed the two clock falls. A load copy on pclk and a resized input
        buffer and splitter bring the four widths within 3.4 ps (design
-       note 29).
+       note 29). The last miss, -29.3 dBc at ss_hot, was the transient's
+       floor at the image bin of a skirt tone 21.6 dB down, so the outer
+       comb tones are at -20 dBm (design note 33).
      - Own rows phase_width_spread (phases bench) and comb_image (filter
-       bench, image_dbc at most -30 dBc) at every corner; the filter at
-       48% and 52% clock duty (``make filter-duty``) gave -21.0 and
-       -19.5 dBc, so the duty range cannot hold the image row.
+       bench, image_dbc at most -30 dBc) at every corner; the filter
+       bench prints every comb tone's image, the empty-bin floor and the
+       drawn core's gate widths. The filter at 48% and 52% clock duty
+       (``make filter-duty``) gave -21.0 and -19.5 dBc, so the duty range
+       cannot hold the image row.
    * - R28
      - The drawn core coupled its paths by 0.17 to 0.30 pF, which cost
        about 2 dB of rejection at ss_hot.
