@@ -11,7 +11,8 @@ import numpy as np
 
 from .command import run
 from .filter import COLUMNS as FILTER_COLUMNS
-from .filter import DRIFTS, EARLY_START_S, LATE_START_S, WINDOW_S, image_figures, window_figures
+from .filter import (DRIFTS, EARLY_START_S, LATE_START_S, WINDOW_S, edges, image_figures,
+                     window_figures)
 from .wrdata import MeasurementError, read_wrdata
 
 # ---------------------------------------------------------------- bench plan
@@ -27,12 +28,8 @@ LOG_FILE    = "recovery.log"
 # ---------------------------------------------------------------- logic lines
 def crossings(time, values, rising):
     """Times where values cross half the supply, interpolated between samples."""
-    level = 0.5 * SUPPLY_V
-    high = values > level
-    found = np.flatnonzero(high[1:] != high[:-1])
-    found = found[high[found + 1] == rising]
-    fraction = (level - values[found]) / (values[found + 1] - values[found])
-    return time[found] + fraction * (time[found + 1] - time[found])
+    rises, falls = edges(time, values, 0.5 * SUPPLY_V)
+    return rises if rising else falls
 
 
 def code_at(data, moment):
