@@ -267,7 +267,7 @@ for {set k 0} {$k < 4} {incr k} {
         rect via1 [expr {$x - 0.2}] $g1 [expr {$x + 0.2}] $g2
         rect via2 [expr {$x - 0.2}] $g1 [expr {$x + 0.2}] $g2
     }
-    rect metal3 -0.3 [expr {$g1 - 0.1}] 0.3 [expr {$g2 + 0.1}]
+    box values [grid -0.3] [grid $g1] [grid 0.3] [grid $g2]
     label gate$k c metal3
 
     # path strap
