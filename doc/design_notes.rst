@@ -1417,6 +1417,10 @@ with ``dtemp``.
 29. Equal phase widths at the corners
 ====================================
 
+Its filter images and duty runs are superseded by note 33, which traces
+the remaining skirt images to the transient's floor and repeats the duty
+runs on the present design.
+
 Each phase starts when the previous phase's NAND output rises and ends on
 a fall of pclk_b (phases 0 and 2) or pclk (phases 1 and 3). The divider
 only selects the half period: in the first cut at ss_hot its outputs
