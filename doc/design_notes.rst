@@ -1824,16 +1824,17 @@ Three variants of the filter deck at ss_hot separated the floor:
 
 The outer comb tones (384 to 390 and 411 to 415 MHz) are now at -20 dBm,
 like the stop-band tones of note 17, so that a skirt tone's output stands
-about 10 dB further above the floor. At ss_hot the worst image is then
--42.8 dBc (386 MHz), the 415 MHz tone's -48.7 dBc and the in-band worst
--50.9 dBc, with a mean empty-bin level of 8.8 uV (printed as
-``empty_bin_uv``). Loss, bandwidth, centre and S11 moved by 0.03 dB,
-0.01 MHz, 0.01 MHz and 0.02 dB, and the rejection by -0.45 dB to
-32.5 dB, which is about the spread of the 350 MHz tone's own reading,
-whose output is 0.34 mV. The bench cannot see an image below about
--45 dBc on a skirt tone or -50 dBc in band, and the nominal design lies
-below both at 50% clock duty. What the clock's duty and mismatch do to
-the image is not changed by this (design-review findings R36 and R41).
+about 10 dB further above the floor. At ss_hot (CI run of commit
+742578e, extracted core at code 13) the worst image is then -42.8 dBc
+(386 MHz), the 415 MHz tone's -48.7 dBc and the in-band worst -50.9 dBc,
+with a mean empty-bin level of 8.8 uV (printed as ``empty_bin_uv``).
+Loss, bandwidth, centre and S11 moved by 0.03 dB, 0.01 MHz, 0.01 MHz and
+0.02 dB, and the rejection by -0.45 dB to 32.5 dB, which is about the
+spread of the 350 MHz tone's own reading, whose output is 0.34 mV. The
+bench cannot see an image below about -45 dBc on a skirt tone or -50 dBc
+in band, so at 50% clock duty it reads only its floor on the nominal
+design. What the clock's duty and mismatch do to the image is not
+changed by this (design-review findings R36 and R41).
 
 With the clock at 48% and 52% duty (``make filter-duty``, typical,
 extracted core at code 17, this bench) the drawn core's gates alternate
