@@ -137,9 +137,9 @@ The filter bench prints the image of every comb tone, the level of the
 empty bins beside the comb (the transient's floor, 6.3, 16.5, 8.8 and
 12.8 uV at rf_out at tt, ss_cold, ss_hot and ff_cold), and the width of
 each switch gate of the drawn core and of the input one-port section from
-the same transient. The comb image of the last design was the floor read
-against a skirt tone 20 dB down, so the outer comb tones are now at
--20 dBm, like the stop-band tones (design note 33). The drawn core's gate
+the same transient. The comb image that missed at ss_hot before was that
+floor read against a skirt tone 20 dB down, so the outer comb tones are
+now at -20 dBm, like the stop-band tones (design note 33). The drawn core's gate
 widths spread by 5.0, 3.2, 2.4 and 5.0 ps and the one-port gates by 5.2,
 2.5, 1.9 and 6.0 ps in the running filter, against 3.4 ps at most on the
 phases bench, whose drivers carry wire estimates; no row holds those.
