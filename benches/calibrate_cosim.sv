@@ -29,13 +29,16 @@ module calibrate_cosim (
     // Everything moves on an edge of clk, 20 ns apart, because d_cosim cannot
     // take back an output raised by a delay of its own once the analog step
     // before it is rejected. The deck stops after the sweep and writes the
-    // two start codes to START_FILE in its run folder.
+    // two start codes to START_FILE in its run folder. Each climb starts as
+    // on a chip at power-up, after det_enable has been low for IDLE_EDGES.
     localparam int RESET_EDGES = 4;
     localparam int SWEEP_EDGE  = 10;
-    localparam int CLIMB_EDGE  = 45;
+    localparam int SWEEP_END   = 43;
+    localparam int IDLE_EDGES  = 50;
     localparam     START_FILE  = "start_codes.txt";
 
     int         edge_count;
+    int         idle_edges;
     logic       rst_n;
     logic       start;
     logic [4:0] start_code;
@@ -88,6 +91,7 @@ module calibrate_cosim (
         rst_n          = 1'b0;
         start          = 1'b0;
         start_code     = 5'd0;
+        idle_edges     = 0;
         sweeping       = 1'b1;
         sweep_code     = 5'd0;
         climbs_started = 2'd0;
@@ -96,18 +100,21 @@ module calibrate_cosim (
 
     always @(clk) begin
         edge_count <= edge_count + 1;
+        idle_edges <= det_enable ? 0 : idle_edges + 1;
         if (edge_count == RESET_EDGES)
             rst_n <= 1'b1;
         if (edge_count > SWEEP_EDGE && edge_count < SWEEP_EDGE + 32)
             sweep_code <= sweep_code + 5'd1;
+        if (edge_count == SWEEP_END)
+            sweeping <= 1'b0;
     end
 
-    always @(posedge busy)
-        sweeping <= 1'b0;
-
     // ------------------------------------------------------------ climbs
+    // From three codes above the sweep's notch, then from three below
     always @(negedge clk) begin
-        if (edge_count == CLIMB_EDGE) begin
+        if (start) begin
+            start <= 1'b0;
+        end else if (!sweeping && !busy && idle_edges >= IDLE_EDGES && climbs_started == 2'd0) begin
             file = $fopen(START_FILE, "r");
             if (file == 0)
                 $fatal(1, "calibrate_cosim: no %s in the run folder", START_FILE);
@@ -118,9 +125,7 @@ module calibrate_cosim (
             start_code     <= from_above[4:0];
             start          <= 1'b1;
             climbs_started <= 2'd1;
-        end else if (start) begin
-            start <= 1'b0;
-        end else if (done && !busy && climbs_started == 2'd1) begin
+        end else if (done && !busy && idle_edges >= IDLE_EDGES && climbs_started == 2'd1) begin
             start_code     <= from_below[4:0];
             start          <= 1'b1;
             climbs_started <= 2'd2;

@@ -11,11 +11,12 @@ module logic_climb;
     // A climb may take 64 decisions of 8 cycles after its wake, well short
     // of the 80 at which the logic gives up.
     localparam int  CORNERS      = 4;
+    localparam int  DECISIONS    = 64;
+    localparam int  CYCLES_EACH  = 8;
     localparam int  OFFSETS      = 3;
     localparam int  CODES        = 32;
     localparam int  TOP_CODE     = 31;
     localparam int  RESET_CODE   = 16;
-    localparam int  CLIMB_CYCLES = 520;
     localparam real TRIM_LOSS_DB = 0.5;
     localparam real OFFSET_V     = 3e-3;
     localparam int  CLIP_CODES   = 4;
@@ -77,6 +78,8 @@ module logic_climb;
             if (code == 5'd0)
                 held_bottom = 1'b1;
         end
+
+    int climb_limit;
 
     // ------------------------------------------------------------ variant under test
     real loss[CODES];
@@ -153,7 +156,7 @@ module logic_climb;
         end
 
         cycles = 1;
-        while (!(done === 1'b1 && busy === 1'b0) && cycles < CLIMB_CYCLES) begin
+        while (!(done === 1'b1 && busy === 1'b0) && cycles < climb_limit) begin
             @(negedge clk);
             cycles++;
         end
@@ -161,7 +164,7 @@ module logic_climb;
         climb_ties   = ties;
 
         if (done !== 1'b1 || busy !== 1'b0) begin
-            fail($sformatf("no end within %0d cycles, code %0d", CLIMB_CYCLES, code));
+            fail($sformatf("no end within %0d cycles, code %0d", climb_limit, code));
             recover();
             return;
         end
@@ -217,7 +220,7 @@ module logic_climb;
         repeat (RESET_AFTER) @(negedge clk);
 
         cycles = 0;
-        while (!(firing ? cmp_clk && swap : sample_a && sample_b) && cycles < CLIMB_CYCLES) begin
+        while (!(firing ? cmp_clk && swap : sample_a && sample_b) && cycles < climb_limit) begin
             @(negedge clk);
             cycles++;
         end
@@ -249,6 +252,7 @@ module logic_climb;
         if (!$value$plusargs("cases=%s", folder))
             $fatal(1, "logic_climb: no +cases=FOLDER");
         trim_offset = int'(loop.calibration.TRIM_OFFSET);
+        climb_limit = loop.calibration.WAKE_CYCLES + DECISIONS * CYCLES_EACH;
 
         repeat (4) @(negedge clk);
         rst_n = 1'b1;

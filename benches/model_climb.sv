@@ -113,6 +113,7 @@ module model_climb;
             $display("notch_code = %0d", loop.model.notch_code);
             $display("trimmed_code = %0d", trimmed);
             $display("trimmed_loss_db = %.4f", loop.model.loss_db[trimmed]);
+            $display("wake_error_mv = %.4f", 1e3 * loop.model.worst_wake_error);
             $finish;
         end
 
@@ -173,6 +174,7 @@ module model_climb;
             $display("oob_iip3_50_dbm = %.4f", loop.model.oob_iip3_dbm(trimmed, 50e6));
             $display("oob_iip3_100_dbm = %.4f", loop.model.oob_iip3_dbm(trimmed, 100e6));
         end
+        $display("wake_error_mv = %.4f", 1e3 * loop.model.worst_wake_error);
         $display("unfinished_climbs = %0d", unfinished_climbs);
         if (unfinished_climbs > 0 || trimmed < 0)
             $fatal(1, "model_climb: %0d climbs did not finish", unfinished_climbs + (trimmed < 0));

@@ -1846,3 +1846,103 @@ phase ends on an edge of clk_in, so alternate widths differ by
 real: they stand 20 to 30 dB above the floor. The clock input's
 50% ± 2% therefore cannot hold the image row without a duty-cycle
 corrector ahead of the divider.
+
+34. Wake from power-up
+======================
+
+The calibration logic held det_a two cycles after a wake of four, 240 ns
+after det_enable rose. While det_enable is low the preamplifier is off,
+its output sits at vdd and its gate is clamped to ground, so after
+det_enable rises the input coupling capacitor charges to the bias through
+the gate resistor and the detector comes down from near 1 V. The
+calibrate bench never saw this, because its sweep held det_enable high up
+to the first climb and the second climb started one cycle after the first.
+The model's front-end deck waited three more settling times before its
+first level, and the model held the settled level at once.
+
+Both benches now start from power-up. The calibrate bench disables the
+front end after its sweep, and each climb starts after det_enable has been
+low for 1 us (calibrate.py prints ``idle_before_us`` and fails below 1 us).
+The model's front-end deck starts with det_enable low, tracks the notch
+amplitude from det_enable's rise and reads det_a every 10 ns for 1.6 us,
+each read averaged over one pilot period. The model adds that curve, by
+the time since det_enable rose, to every level it holds, and prints the
+largest error held in its climbs (own row front_end_wake, at most 1 mV).
+
+With the four-cycle wake (``signoff sim`` of the model at the four corners
+and of the calibrate bench at tt, on this design with WAKE_CYCLES 4 and a
+four-bit counter), the benches show the fault:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Error of the first det_a hold
+     - 96.7 mV
+     - 427.7 mV
+     - 516.1 mV
+     - 10.0 mV
+   * - Worst model climb end against the notch plus the offset
+     - 5 codes
+     - 1 code
+     - 1 code
+     - 0 codes
+   * - Code set from the reset code (notch)
+     - 12 (20)
+     - 12 (16)
+     - 12 (16)
+     - 22 (25)
+
+On the transistors at typical the climb from code 17 held 0.4352 V for
+code 17 and 0.4184 V for code 16, though code 17 has the smaller pilot, so
+both firings took 16 as the smaller. The climb stopped on 16 and set code
+13, with no correct decision and 4 codes from the calibrated code. The
+climb from code 23 made every decision correctly, because there the wake
+error points the same way as the notch. Four of the five mismatch samples
+missed the calibration row the same way, and the logic bench on the
+model's new parameter files counted 309 failures.
+
+The wake is now 20 cycles, with the counter widened to five bits, so the
+first hold comes 880 ns after det_enable rises. The model's wake curve
+lies within 0.1 mV of the settled level 490, 650, 620 and 360 ns after the
+rise at tt, ss_hot, ss_cold and ff_cold (``wake_settled_ns``). On the
+transistors at typical the climb from code 17 now holds 0.3422 V for code
+17 and 0.4090 V for code 16, both climbs end on the notch code 20 with
+every decision correct, and the smallest held difference is 10.13 mV
+(9.70 to 10.15 mV in the five mismatch samples). The model's climbs end on
+the notch plus the offset from every start code, on codes 17, 13, 13 and
+22 as before. A climb from three codes off the notch takes 2.08 us with
+four decisions and 2.40 us with five, against 1.44 and 1.76 us before.
+
+Two faults of the new front-end deck were met and mended on the way. The
+first curve took its reference from the table's first read, 1 ns before
+the envelope's step and at another phase of the pilot than the 10 ns grid,
+so at ff_cold the detector's ripple showed as a 0.36 mV error that never
+settled. The reads are now averaged over one pilot period. Then a residue
+of a few microvolts at the hold (6 uV at tt) broke the exact ties of the
+logic bench's clipped tables with no comparator offset, and 133 climbs
+failed there. The curve given to the model now ends at zero where it stays
+within 0.1 mV.
+
+At the three corner crossings the calibrate bench (``signoff sim
+crossings/crossings.toml calibrate``, one run at each, this design) made
+three correct decisions with both climbs ending on the notch code at
+ff_hot_low, ss_low_passives and ff_high_passives. Its smallest held
+differences were 3.60, 0.98 and 25.4 mV, against 4.9, 2.3 and 28.0 mV in
+note 32. The wake does not set them: a scratch deck of the front end
+alone at ss_low_passives, at 11 and 15 mV of pilot, settled within
+0.06 mV by 490 ns. They are the last step into the notch, where the pilot
+differs little between two codes. The pilot is not locked to the logic's
+clock, so each hold catches the detector's 1 to 3 mV ripple at its own
+phase, and the new start times move those phases; that cause was not
+separated by a run. The thin margin there is the comparator-offset yield
+of design-review finding R37.
+
+The calibrate bench simulates 7.47 us instead of 4.58 us, 64,240 time
+points at tt against 36,637. It now runs on KLU, which took 8% less time
+for the same figures on the four-cycle design (232 s against 252 s for one
+run, two side by side).

@@ -380,6 +380,12 @@ yet in the design.
      - Would break CI's budget
      - Held: the transistor calibrate bench stays on stopped phases.
      - CI time in the README.
+   * - R42
+     - The first det_a hold after power-up read 10 to 516 mV high; a climb
+       from the notch less three ended four codes low.
+     - Breaks calibration
+     - A 20-cycle wake.
+     - Power-up calibrate climbs; front_end_wake; note 34.
 
 2. Budgets against the first cut
 ================================

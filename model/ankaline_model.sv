@@ -26,6 +26,7 @@ module ankaline_model (
     localparam int  MAX_SEG   = 400;
     localparam int  MAX_ROWS  = NODES * MAX_H;
     localparam int  MAX_TABLE = 64;
+    localparam int  MAX_WAKE  = 256;
     localparam real PI        = 3.141592653589793;
 
     // Node numbers of the ladder
@@ -51,6 +52,8 @@ module ankaline_model (
     int  table_size;
     real table_in[MAX_TABLE], table_level[MAX_TABLE];
     real comparator_offset;
+    int  wake_size;
+    real wake_since[MAX_WAKE], wake_error[MAX_WAKE];
     int  iv_size[2];
     real iv_v[2][MAX_TABLE], iv_i[2][MAX_TABLE];
 
@@ -60,6 +63,8 @@ module ankaline_model (
     real level[CODES];
     int  notch_code;
     real level_now, det_a, det_b;
+    real enabled_at;
+    real worst_wake_error;
 
     // ------------------------------------------------------------ complex helpers
     function automatic real cre_div(input real ar, ai, br, bi);
@@ -631,6 +636,51 @@ module ankaline_model (
         if (sample_b && det_enable)
             det_b = level_now;
 
+    // ------------------------------------------------------------ wake
+    // After det_enable rises the detector output lies off its settled level
+    // by the block run's curve against the time since. Each rise counts as a
+    // wake from power-up. The curve is taken at the notch amplitude, where
+    // the error is largest.
+    function automatic real wake_offset(input real since_s);
+        int i;
+        if (wake_size == 0 || since_s > wake_since[wake_size - 1])
+            return 0.0;
+        if (since_s <= wake_since[0])
+            return wake_error[0];
+        for (i = 1; i < wake_size; i++)
+            if (since_s <= wake_since[i])
+                return wake_error[i - 1] + (wake_error[i] - wake_error[i - 1])
+                       * (since_s - wake_since[i - 1]) / (wake_since[i] - wake_since[i - 1]);
+        return 0.0;
+    endfunction
+
+    task automatic hold_error(output real error);
+        error = wake_offset(1e-9 * ($realtime - enabled_at));
+        if ((error < 0.0 ? -error : error) > worst_wake_error)
+            worst_wake_error = error < 0.0 ? -error : error;
+    endtask
+
+    initial worst_wake_error = 0.0;
+
+    always @(posedge det_enable)
+        enabled_at = $realtime;
+
+    always @(negedge sample_a) begin : hold_a
+        real error;
+        if (det_enable) begin
+            hold_error(error);
+            det_a = level_now + error;
+        end
+    end
+
+    always @(negedge sample_b) begin : hold_b
+        real error;
+        if (det_enable) begin
+            hold_error(error);
+            det_b = level_now + error;
+        end
+    end
+
     // Direct firing compares det_a with det_b, swapped firing det_b with
     // det_a; the offset stays with the comparator's own inputs.
     always @(posedge cmp_clk)
@@ -726,6 +776,7 @@ module ankaline_model (
         if (fd == 0)
             $fatal(1, "ankaline_model: cannot open %s", path);
         table_size = 0;
+        wake_size = 0;
         segments[0] = 0;
         segments[1] = 0;
         iv_size[0] = 0;
@@ -800,6 +851,19 @@ module ankaline_model (
                     n = $fscanf(fd, "%f %f", v1, v2);
                     table_in[i]    = v1;
                     table_level[i] = v2;
+                end
+            end else if (key == "wake") begin
+                n = $fscanf(fd, "%d", wake_size);
+                if (wake_size > MAX_WAKE)
+                    $fatal(1, "ankaline_model: wake curve of %0d points", wake_size);
+                for (i = 0; i < wake_size; i++) begin
+                    n = $fscanf(fd, "%f %f", v1, v2);
+                    if (n != 2)
+                        $fatal(1, "ankaline_model: wake point %0d is short", i);
+                    if (i > 0 && v1 <= wake_since[i - 1])
+                        $fatal(1, "ankaline_model: wake point %0d does not follow the one before", i);
+                    wake_since[i] = v1;
+                    wake_error[i] = v2;
                 end
             end else if (key == "comparator_offset_v") begin
                 n = $fscanf(fd, "%f", comparator_offset);

@@ -23,14 +23,18 @@ module ankaline_cal (
     // ------------------------------------------------------------ timing
     // Cycles of the 25 MHz clock. WAKE_CYCLES covers the bias of the
     // preamplifier and detector after det_enable rises, SETTLE_CYCLES the
-    // notch and the detector after each code change. The detector is slowest
-    // at low levels on the slow cold corner: there one cycle held two
-    // neighbouring codes 2 mV apart, and two cycles hold them 9 mV apart.
-    localparam int WAKE_CYCLES    = 4;
+    // notch and the detector after each code change. From power-up the
+    // detector starts near 1 V while the preamplifier's input coupling
+    // charges, and comes within 0.1 mV of its level 650 ns after det_enable
+    // rises at ss_hot, so the first hold waits 22 cycles (880 ns).
+    // The detector is slowest at low levels on the slow cold corner: there
+    // one settle cycle held two neighbouring codes 2 mV apart, and two
+    // cycles hold them 9 mV apart.
+    localparam int WAKE_CYCLES    = 20;
     localparam int SETTLE_CYCLES  = 2;
     localparam int DECISION_LIMIT = 80;
 
-    localparam int COUNT_BITS    = 4;
+    localparam int COUNT_BITS    = 5;
     localparam int DECISION_BITS = 7;
 
     localparam logic [COUNT_BITS-1:0]    WAKE_LAST     = COUNT_BITS'(WAKE_CYCLES - 1);

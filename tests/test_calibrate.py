@@ -81,6 +81,7 @@ def test_decisions_from_waveforms():
         "v(sample_a)": pulses((10, 120), (400, 520)),
         "v(sample_b)": pulses((10, 280), (400, 680)),
         "v(cmp_clk)": pulses((320, 340), (360, 380), (720, 740), (760, 780)),
+        "v(det_enable)": pulses((10, 880)),
         "v(busy)": pulses((10, 880)),
     }
     for bit in range(5):
@@ -106,21 +107,28 @@ STEPS_UP  = ([(12, 13, 62.0), (13, 14, 73.0), (14, 15, 84.0), (15, 16, 95.0), (1
 WRONG_LOW = ([(12, 11, 67.0), (11, 12, 78.0), (12, 13, 89.0), (13, 14, 98.0), (14, 15, 37.0),
               (15, 16, 51.0)], 15)
 DECISION_NS = 320
-CLIMB_GAP_NS = 40
+SWEEP_NS    = 860.0
+IDLE_NS     = 1040.0
 
 
-def climb_waves(climbs, start_ns=900.0):
-    """Waveforms of climbs laid out as the logic runs them, on a 1 ns grid."""
-    length = start_ns + sum(len(path) * DECISION_NS + CLIMB_GAP_NS + 200 for path, _ in climbs)
+def climb_waves(climbs, idle_ns=(IDLE_NS, IDLE_NS)):
+    """Waveforms of climbs laid out as the logic runs them, on a 1 ns grid.
+
+    det_enable is high through the sweep and each climb, and low for the
+    idle time before each climb.
+    """
+    length = SWEEP_NS + sum(idle_ns) + sum(len(path) * DECISION_NS + 200 for path, _ in climbs)
     time = np.arange(0, length) * 1e-9
     data = {name: np.zeros_like(time) for name in meas.COLUMNS if name != "time"}
     code = np.zeros(time.size, dtype=int)
-    at = start_ns
+    at = SWEEP_NS
 
     def span(first, last):
         return (time >= first * 1e-9) & (time < last * 1e-9)
 
-    for path, stop in climbs:
+    data["v(det_enable)"][span(0, SWEEP_NS)] = HIGH
+    for (path, stop), idle in zip(climbs, idle_ns):
+        at += idle
         begin = at
         for current, neighbour, margin in path:
             code[span(at, at + 80)] = current
@@ -133,7 +141,7 @@ def climb_waves(climbs, start_ns=900.0):
             at += DECISION_NS
         code[time >= at * 1e-9] = stop
         data["v(busy)"][span(begin, at)] = HIGH
-        at += CLIMB_GAP_NS
+        data["v(det_enable)"][span(begin, at)] = HIGH
 
     for bit in range(5):
         data[f"v(code{bit})"] = np.where((code >> bit) & 1, HIGH, 0.0)
@@ -147,9 +155,10 @@ def write_table(path, data, columns):
 
 
 def write_folder(folder, climbs, centre=BEST + 0.2, points="Transient timepoints = 38211",
-                 pilot=f"pilot_hz = {PILOT_HZ:.6e}", node_a="node_a_lowest_mv -243.2"):
+                 pilot=f"pilot_hz = {PILOT_HZ:.6e}", node_a="node_a_lowest_mv -243.2",
+                 idle_ns=(IDLE_NS, IDLE_NS)):
     write_table(folder / "sweep.txt", sweep_wave(notch_levels(centre)), ("time", "v(rf_in)"))
-    write_table(folder / "climbs.txt", climb_waves(climbs), meas.COLUMNS)
+    write_table(folder / "climbs.txt", climb_waves(climbs, idle_ns), meas.COLUMNS)
     for name, text in (("points.txt", points), ("pilot.txt", pilot), ("node_a.txt", node_a)):
         if text is not None:
             (folder / name).write_text(text + "\n")
@@ -205,6 +214,19 @@ def test_climbs_from_other_codes_fail(tmp_path, up, down):
               ([(down, down + 1, 60.0), (down + 1, down + 2, 50.0)], down + 1))
     with pytest.raises(MeasurementError, match="start at"):
         meas.figures(write_folder(tmp_path, climbs))
+
+
+@pytest.mark.parametrize("idle_ns, shortest", [((1200.0, 1040.0), 1.04), ((1040.0, 1300.0), 1.04)])
+def test_idle_before_each_climb(tmp_path, idle_ns, shortest):
+    values = meas.figures(write_folder(tmp_path, (STEPS_OFF, WRONG_LOW), idle_ns=idle_ns))
+    assert values["idle_before_us"] == pytest.approx(shortest, abs=2e-3)
+
+
+@pytest.mark.parametrize("idle_ns", [(500.0, 1040.0), (1040.0, 500.0)])
+def test_a_climb_without_its_idle_fails(tmp_path, idle_ns):
+    # a climb that starts less than 1 us after the front end was last enabled
+    with pytest.raises(MeasurementError, match="det_enable was low for 0.50"):
+        meas.figures(write_folder(tmp_path, (STEPS_OFF, WRONG_LOW), idle_ns=idle_ns))
 
 
 def test_one_climb_fails(tmp_path):

@@ -236,12 +236,137 @@ def test_offset_needs_both_flips(tmp_path):
 
 def test_front_end_plan_holds_each_order():
     amplitudes = [0.05 - 0.001 * code for code in range(32)]
-    text, reads, decisions, stop = model.front_end_plan(amplitudes, (31, 30), 1.8)
+    text, reads, wake, decisions, stop = model.front_end_plan(amplitudes, (31, 30), 1.8)
     assert [code for code, _ in reads] == list(range(31, -1, -1))
+    assert reads[0][1] == pytest.approx(model.ENABLE + model.WAKE_WINDOW - 1e-9)
+    assert wake[0] == pytest.approx(model.ENABLE + model.WAKE_STEP)
+    assert np.all(np.diff(wake) > 0) and wake[-1] < reads[0][1]
     assert [(first, second) for first, second, _, _ in decisions] == [(31, 30), (30, 31)]
     for _, _, direct, swapped in decisions:
-        assert direct < swapped < stop
+        assert reads[-1][1] < direct < swapped < stop
     assert "venvelope envelope 0 pwl(" in text and ".csparam stop_time" in text
+
+
+def front_end_file(path, plan, wake_v, tau, ripple_v=0.0, step=1e-9):
+    """det_a settling to 0.2 V from wake_v above it, with time constant tau, after det_enable rises.
+
+    A ripple at the pilot frequency may ride on it.
+    """
+    time = np.arange(0, plan[-1], step)
+    since = time - model.ENABLE
+    det_a = 0.2 + wake_v * np.exp(-np.clip(since, 0, None) / tau)
+    det_a += ripple_v * np.sin(2 * np.pi * model.F0 * time + 0.7)
+    columns = [time, det_a, det_a, np.full(time.size, 1.8), np.zeros(time.size)]
+    np.savetxt(path, np.column_stack(columns), header="time v(det_a) v(det_b) v(cmp_out) v(envelope)",
+               comments="")
+
+
+@pytest.mark.parametrize("wake_v, settled_s", [(0.4, 340e-9), (-0.1, 280e-9)])
+def test_wake_curve_of_a_known_decay(tmp_path, wake_v, settled_s):
+    plan = model.front_end_plan([0.01 * (1 + code) for code in range(32)], (0, 1), 1.8)
+    front_end_file(tmp_path / "front_end.txt", plan, wake_v, 40e-9)
+    _, reads, wake, decisions, _ = plan
+    table, curve, _ = model.front_end_figures(tmp_path / "front_end.txt", reads, wake, decisions, 1.8)
+    assert table[0] == (0, pytest.approx(0.2, abs=1e-6))
+    since = np.array([point[0] for point in curve])
+    error = np.array([point[1] for point in curve])
+    assert since[0] == pytest.approx(model.WAKE_STEP)
+    assert curve[-1] == (pytest.approx(model.WAKE_WINDOW - model.WAKE_STEP), 0.0)
+    # the logic's first det_a hold after a four-cycle wake
+    assert np.interp(240e-9, since, error) == pytest.approx(wake_v * math.exp(-6), rel=0.02)
+    assert np.interp(880e-9, since, error) == pytest.approx(0.0, abs=1e-6)
+    # 40 ns times ln(4000) and ln(1000), to the next 10 ns read
+    assert model.wake_settled(curve) == pytest.approx(settled_s)
+
+
+def test_wake_curve_ignores_the_detector_ripple(tmp_path):
+    plan = model.front_end_plan([0.01 * (1 + code) for code in range(32)], (0, 1), 1.8)
+    front_end_file(tmp_path / "front_end.txt", plan, 0.4, 40e-9, ripple_v=2e-3, step=0.05e-9)
+    _, reads, wake, decisions, _ = plan
+    _, curve, _ = model.front_end_figures(tmp_path / "front_end.txt", reads, wake, decisions, 1.8)
+    since = np.array([point[0] for point in curve])
+    error = np.array([point[1] for point in curve])
+    assert np.interp(240e-9, since, error) == pytest.approx(0.4 * math.exp(-6), rel=0.02)
+    assert np.max(np.abs(error[since > 600e-9])) < 2e-6
+
+
+def test_wake_settles_where_the_curve_last_leaves_its_tolerance():
+    curve = [(10e-9, 0.3), (20e-9, 0.2e-3), (30e-9, -0.15e-3), (40e-9, 0.05e-3), (50e-9, 0.0)]
+    assert model.wake_settled(curve) == pytest.approx(40e-9)
+    assert model.wake_settled(curve, within=0.25e-3) == pytest.approx(20e-9)
+    assert model.wake_settled(curve[3:]) == pytest.approx(40e-9)
+    with pytest.raises(MeasurementError, match="ends outside"):
+        model.wake_settled(curve[:3])
+
+
+def test_settled_wake_ends_at_zero_where_it_settles():
+    curve = [(10e-9, 0.3), (20e-9, 0.2e-3), (30e-9, -0.15e-3), (40e-9, 0.05e-3), (50e-9, 0.0)]
+    assert model.settled_wake(curve) == [(10e-9, 0.3), (20e-9, 0.2e-3), (30e-9, -0.15e-3),
+                                         (40e-9, 0.0)]
+    assert model.settled_wake(curve[3:]) == [(40e-9, 0.0)]
+
+
+def test_wake_curve_needs_a_settled_first_level(tmp_path):
+    plan = model.front_end_plan([0.01 * (1 + code) for code in range(32)], (0, 1), 1.8)
+    front_end_file(tmp_path / "front_end.txt", plan, 0.5, 400e-9)
+    _, reads, wake, decisions, _ = plan
+    with pytest.raises(MeasurementError, match="still moved"):
+        model.front_end_figures(tmp_path / "front_end.txt", reads, wake, decisions, 1.8)
+
+
+def test_wake_curve_needs_the_detector_column(tmp_path):
+    plan = model.front_end_plan([0.01 * (1 + code) for code in range(32)], (0, 1), 1.8)
+    _, reads, wake, decisions, stop = plan
+    time = np.arange(0, stop, 1e-9)
+    np.savetxt(tmp_path / "front_end.txt", np.column_stack([time, time, time]),
+               header="time v(det_b) v(cmp_out)", comments="")
+    with pytest.raises(MeasurementError, match="missing column"):
+        model.front_end_figures(tmp_path / "front_end.txt", reads, wake, decisions, 1.8)
+
+
+def wake_run(folder, wake_lines):
+    (folder / "wake.params").write_text(ideal_parameters() + "\n".join(wake_lines) + "\n")
+    binary = folder / "wake.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "ankaline_model.sv"),
+                    str(ROOT / "tests" / "model_wake.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), "+model=wake.params"], cwd=folder,
+                            capture_output=True, text=True)
+    return result.returncode == 0 and "FATAL" not in result.stdout, result.stdout
+
+
+def test_model_holds_the_wake_error(tmp_path):
+    # 100 mV at the rise, 50 mV at 200 ns and none from 400 ns: det_a opens
+    # at 240 ns (40 mV), det_b at 320 ns (20 mV)
+    ran, output = wake_run(tmp_path, ["wake 3", "0 0.1", "2e-7 0.05", "4e-7 0"])
+    assert ran, output
+    figures = model.printed_figures(output)
+    assert figures["first_a_mv"] == pytest.approx(40.0, abs=0.01)
+    assert figures["first_b_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["late_a_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["late_b_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["worst_mv"] == pytest.approx(40.0, abs=0.01)
+
+    # a level that settles from below holds low, and its size is the worst
+    ran, output = wake_run(tmp_path, ["wake 2", "0 -0.06", "6e-7 0"])
+    assert ran, output
+    figures = model.printed_figures(output)
+    assert figures["first_a_mv"] == pytest.approx(-36.0, abs=0.01)
+    assert figures["first_b_mv"] == pytest.approx(-28.0, abs=0.01)
+    assert figures["worst_mv"] == pytest.approx(36.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lines", [["wake 3", "0 0.1", "4e-7 0", "2e-7 0.05"],
+                                   ["wake 3", "0 0.1", "2e-7 0.05"]])
+def test_model_refuses_a_garbled_wake_curve(tmp_path, lines):
+    ran, output = wake_run(tmp_path, lines)
+    assert not ran
+    assert "wake point" in output
+
+
+def test_model_without_a_wake_curve_holds_the_level(tmp_path):
+    ran, output = wake_run(tmp_path, [])
+    assert ran, output
+    assert model.printed_figures(output)["first_a_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 # ---------------------------------------------------------------- filter bench and the model
@@ -256,7 +381,7 @@ def test_filter_bench_fails_on_a_broken_model(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "read_table", lambda *args: np.array([[c, 0.02 + abs(c - 11) * 1e-3, 8.0]
                                                                   for c in range(32)]))
     monkeypatch.setattr(model, "front_end_figures",
-                        lambda *args: ([(c, 0.3) for c in range(32)],
+                        lambda *args: ([(c, 0.3) for c in range(32)], [(1e-8, 0.0)],
                                        [(11, 12, (0.3, 0.31), (False, True))]))
     monkeypatch.setattr(model, "offset_figure", lambda *args: (0.0, 0.0))
     monkeypatch.setattr(model, "icarus", lambda folder, arguments, log: "model output cut short\n")

@@ -20,9 +20,10 @@ WINDOW_NS   = 10.0
 START_STEP  = 3
 FIRST_SEEN  = 3
 SETTLED_NS  = 1.0
+IDLE_US     = 1.0
 BIT_COLUMNS = tuple(f"v(code{bit})" for bit in range(5))
-COLUMNS     = ("time", "v(xdut.det_a)", "v(xdut.det_b)", *BIT_COLUMNS, "v(sample_a)",
-               "v(sample_b)", "v(cmp_clk)", "v(busy)")
+COLUMNS     = ("time", "v(xdut.det_a)", "v(xdut.det_b)", *BIT_COLUMNS, "v(det_enable)",
+               "v(sample_a)", "v(sample_b)", "v(cmp_clk)", "v(busy)")
 
 
 @dataclass
@@ -37,6 +38,7 @@ class Climb:
     start: int
     final: int
     decisions: list
+    idle_s: float = 0.0
 
     @property
     def stop(self):
@@ -109,6 +111,7 @@ def read_climbs(data):
 
     starts = edges(data["v(busy)"], threshold, True)
     stops = edges(data["v(busy)"], threshold, False)
+    enabled = np.flatnonzero(data["v(det_enable)"] > threshold)
     climbs = []
     for first in starts:
         later = stops[stops > first]
@@ -135,7 +138,11 @@ def read_climbs(data):
                                       abs(level_a - level_b) * 1e3))
         final = code_at(min(time[last] + 5e-9, time[-1]))
         start = decisions[0].current if decisions else final
-        climbs.append(Climb(start, final, decisions))
+
+        # det_enable rises on the edge that raises busy
+        earlier = enabled[time[enabled] < time[first] - before]
+        idle = time[first] - (time[earlier[-1]] if earlier.size else time[0])
+        climbs.append(Climb(start, final, decisions, idle))
     return climbs
 
 
@@ -180,6 +187,10 @@ def figures(folder):
             f"gives {expected[0]} and {expected[1]}")
     if not (up.decisions and down.decisions):
         raise MeasurementError("a climb made no decision")
+    idle_us = 1e6 * min(climb.idle_s for climb in climbs)
+    if idle_us < IDLE_US:
+        raise MeasurementError(f"a climb starts after det_enable was low for {idle_us:.3f} us, "
+                               f"not the {IDLE_US} us of a start from power-up")
 
     lowest = read_named(folder / "node_a.txt", "node_a_lowest_mv")
     points = read_named(folder / "points.txt", "Transient timepoints")
@@ -197,6 +208,7 @@ def figures(folder):
         "final_code_down": down.final,
         "decisions_up": len(up.decisions),
         "decisions_down": len(down.decisions),
+        "idle_before_us": idle_us,
     }
     for name, climb in (("up", up), ("down", down)):
         for number, decision in enumerate(climb.decisions, start=1):

@@ -178,7 +178,7 @@ def segments(values):
 
 
 # ---------------------------------------------------------------- parameter file
-def parameters(folder, detector=None, offset_v=None):
+def parameters(folder, detector=None, offset_v=None, wake=None):
     """The model's parameter file text from the block runs in folder."""
     folder = Path(folder)
     bank = read_table(folder / "bank.txt", 7)
@@ -240,14 +240,23 @@ def parameters(folder, detector=None, offset_v=None):
         lines += [f"{volts:.6e} {level:.6e}" for volts, level in sorted(detector)]
     if offset_v is not None:
         lines.append(f"comparator_offset_v {offset_v:.6e}")
+    if wake is not None:
+        lines.append(f"wake {len(wake)}")
+        lines += [f"{since:.6e} {error:.6e}" for since, error in wake]
     return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------- front end run
 CYCLE        = 40e-9
-WAKE         = 4 * CYCLE
 SETTLE       = 2 * CYCLE
 EDGE         = 50e-12
+ENABLE       = 10e-9
+WAKE_WINDOW  = 1.6e-6
+WAKE_STEP    = 10e-9
+WAKE_NEAR_V  = 0.1e-3
+SETTLED_SPAN = 400e-9
+SETTLED_V    = 0.5e-3
+RIPPLE_READS = 25
 
 
 def pwl(name, node, points):
@@ -268,21 +277,25 @@ def pwl(name, node, points):
 def front_end_plan(amplitudes, pair, supply):
     """Stimulus lines, read times and the run's stop time.
 
-    Tracking with sample_a high, the detector sees the 32 code amplitudes in
-    rising order, one every two cycles as in a climb. Then each order of the
-    pair is held on det_a and det_b and fired direct and swapped, as the
-    logic does.
+    The run starts from power-up, with det_enable low, and the detector
+    tracks the smallest code amplitude from det_enable's rise. It is read
+    every WAKE_STEP until the end of WAKE_WINDOW, which gives its wake curve
+    at the instants where the logic holds det_a and det_b after its wake.
+    Then it sees the other code amplitudes in rising order, one every two
+    cycles as in a climb. Then each order of the pair is held on det_a and
+    det_b and fired direct and swapped, as the logic does.
     """
     order = sorted(range(len(amplitudes)), key=lambda code: amplitudes[code])
     envelope = [(0.0, amplitudes[order[0]])]
-    enable = [(0.0, 0.0), (10e-9, supply)]
-    sample_a = [(0.0, 0.0), (10e-9, supply)]
-    sample_b = [(0.0, 0.0), (10e-9, supply)]
+    enable = [(0.0, 0.0), (ENABLE, supply)]
+    sample_a = [(0.0, 0.0), (ENABLE, supply)]
+    sample_b = [(0.0, 0.0), (ENABLE, supply)]
     clock = [(0.0, 0.0)]
     swap = [(0.0, 0.0)]
+    steps = int(round(WAKE_WINDOW / WAKE_STEP))
+    wake = [ENABLE + step * WAKE_STEP for step in range(1, steps)]
     reads = []
-    # the first level waits three settling times more, for the detector's bias
-    time = 10e-9 + WAKE + 3 * SETTLE
+    time = ENABLE + WAKE_WINDOW - SETTLE
     for code in order:
         envelope.append((time, amplitudes[code]))
         time += SETTLE
@@ -325,11 +338,18 @@ def front_end_plan(amplitudes, pair, supply):
         pwl("vswap", "swap", swap),
         f".csparam stop_time = {stop:.6e}",
     ]
-    return "\n".join(lines), reads, decisions, stop
+    return "\n".join(lines), reads, wake, decisions, stop
 
 
-def front_end_figures(path, reads, decisions, supply):
-    """Detector table, decision checks and margins from front_end.txt."""
+def front_end_figures(path, reads, wake, decisions, supply):
+    """Detector table, wake curve, decision checks and margins from front_end.txt.
+
+    The wake curve is det_a at each wake instant less det_a at the last,
+    against the time since det_enable rose. Both are averaged over one
+    pilot period centred on the instant, which removes the detector ripple.
+    The last must have settled: det_a may move by at most SETTLED_V over
+    the SETTLED_SPAN before it.
+    """
     data = read_wrdata(path, ["time", "v(det_a)", "v(det_b)", "v(cmp_out)"])
     time = data["time"]
 
@@ -338,7 +358,20 @@ def front_end_figures(path, reads, decisions, supply):
             raise MeasurementError(f"front_end.txt does not reach {instant:.4g} s")
         return float(np.interp(instant, time, data[name]))
 
+    def averaged(instant):
+        points = instant + PERIOD * ((np.arange(RIPPLE_READS) + 0.5) / RIPPLE_READS - 0.5)
+        return float(np.mean([at("v(det_a)", point) for point in points]))
+
     table = [(code, at("v(det_a)", instant)) for code, instant in reads]
+    if not wake or max(wake) >= reads[0][1] - PERIOD / 2:
+        raise MeasurementError("the wake instants do not all precede the first level")
+    settled = averaged(wake[-1])
+    drift = settled - averaged(wake[-1] - SETTLED_SPAN)
+    if abs(drift) > SETTLED_V:
+        raise MeasurementError(f"det_a still moved {1e3 * drift:.3f} mV in the "
+                               f"{1e9 * SETTLED_SPAN:.0f} ns before the end of its wake")
+    curve = [(instant - ENABLE, averaged(instant) - settled) for instant in wake]
+
     results = []
     for first, second, direct, swapped in decisions:
         held = (at("v(det_a)", direct), at("v(det_b)", direct))
@@ -350,7 +383,29 @@ def front_end_figures(path, reads, decisions, supply):
             else:
                 fired.append(level > 0.5 * supply)
         results.append((first, second, held, fired))
-    return table, results
+    return table, curve, results
+
+
+def wake_settled(curve, within=WAKE_NEAR_V):
+    """Time since det_enable rose from which the wake curve stays within the given error."""
+    since = np.array([point[0] for point in curve])
+    error = np.abs([point[1] for point in curve])
+    outside = np.flatnonzero(error > within)
+    if not outside.size:
+        return float(since[0])
+    if outside[-1] == len(since) - 1:
+        raise MeasurementError("the wake curve ends outside its tolerance")
+    return float(since[outside[-1] + 1])
+
+
+def settled_wake(curve, within=WAKE_NEAR_V):
+    """The wake curve up to the instant it settles, where it ends at zero.
+
+    Below that error the curve is ripple and the simulator's residue, and
+    the model must hold the settled level, so that two equal levels still tie.
+    """
+    settled = wake_settled(curve, within)
+    return [point for point in curve if point[0] < settled] + [(settled, 0.0)]
 
 
 def judge_decisions(results, amplitudes):
@@ -522,9 +577,10 @@ def calibrate(folder, header, cells, supply, climb_only=False):
     neighbours = [code for code in (notch - 1, notch + 1) if 0 <= code < CODES]
     partner = min(neighbours, key=lambda code: abs(amplitudes[code] - amplitudes[notch]))
 
-    stimulus, reads, decisions, _ = front_end_plan(amplitudes, (notch, partner), supply)
+    stimulus, reads, wake, decisions, _ = front_end_plan(amplitudes, (notch, partner), supply)
     run_deck("front_end", folder, header, cells, {"* {stimulus}": stimulus})
-    table, results = front_end_figures(folder / "front_end.txt", reads, decisions, supply)
+    table, curve, results = front_end_figures(folder / "front_end.txt", reads, wake, decisions,
+                                              supply)
     correct, margin = judge_decisions(results, amplitudes)
     detector = [(amplitudes[code], level) for code, level in table]
     notch_level = dict(table)[notch]
@@ -532,12 +588,12 @@ def calibrate(folder, header, cells, supply, climb_only=False):
     run_deck("offset", folder, header, cells, {"{common}": f"{notch_level:.6f}"})
     offset, hysteresis = offset_figure(folder / "offset.txt", supply)
 
-    (folder / "model.params").write_text(parameters(folder, detector, offset))
+    (folder / "model.params").write_text(parameters(folder, detector, offset, settled_wake(curve)))
     arguments = ["+model=model.params"] + (["+climb_only"] if climb_only else [])
     table = folder / "code_table.txt"
     table.unlink(missing_ok=True)
     figures = printed_figures(icarus(folder, arguments, "model_climb.log"))
-    expected = ["notch_code", "trimmed_code", "trimmed_loss_db"]
+    expected = ["notch_code", "trimmed_code", "trimmed_loss_db", "wake_error_mv"]
     if not climb_only:
         expected += ["trim_offset", "oob_iip3_50_dbm", "oob_iip3_100_dbm"]
     missing = [name for name in expected if name not in figures]
@@ -554,6 +610,7 @@ def calibrate(folder, header, cells, supply, climb_only=False):
         "comparator_offset_mv": 1e3 * offset,
         "comparator_hysteresis_mv": 1e3 * hysteresis,
         "notch_level_v": notch_level,
+        "wake_settled_ns": 1e9 * wake_settled(curve),
     })
     return figures, len(decisions) * 2
 

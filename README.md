@@ -77,8 +77,8 @@ figures are its nominal run and five fixed-seed mismatch samples.
 | Model loss against transistors, same code | at most 1 dB | filter and model | 0.13 dB (6.94 against 7.07) | 0.13 dB (6.13 against 6.27) | 0.17 dB (6.69 against 6.86) | 0.22 dB (7.79 against 7.57) |
 | Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.81 ns | 7.49 ns | 8.05 ns | 6.99 ns |
 | Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, model blocks | 6.97 dB | 5.63 dB | 7.20 dB | not a row |
-| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 10.3 mV) | not a row | not a row | not a row |
-| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 9.98 to 10.55 mV) | not a row | not a row | not a row |
+| Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 10.1 mV) | not a row | not a row | not a row |
+| The same in five mismatch samples | at least 3, at tt | calibrate, extracted | 3 in each (smallest margins 9.70 to 10.15 mV) | not a row | not a row | not a row |
 | Trim loss gap (best code) | at most 0.5 dB | model | 0.21 dB (15) | 0.04 dB (11) | 0.03 dB (11) | 0.29 dB (20) |
 | Out-of-band IIP3, tones at 50 and 100 MHz offset (stretch) | at least 10 dBm | model | 17.5 dBm | 14.2 dBm | 15.8 dBm | 16.5 dBm |
 | Out-of-band IIP3, tones at 100 and 200 MHz offset (stretch) | at least 10 dBm | model | 19.5 dBm | 14.9 dBm | 16.4 dBm | 20.9 dBm |
@@ -99,6 +99,7 @@ The project's own rows:
 | Calibrated code and both neighbours off a filter row or over 0.5 dB above the best | at most 0 | model | 0 | 0 | 0 | 0 |
 | Notch distance from the nearest code | at most 0.25 codes | model | 0.06 | 0.05 | 0.22 | 0.15 |
 | Front end fired on the notch code and its neighbour, both orders | at least 4 correct | model bench, extracted blocks | 4 (held difference 11.7 mV) | 4 (9.6 mV) | 4 (5.1 mV) | 4 (9.6 mV) |
+| Held level's error after the wake, model climbs (time to within 0.1 mV) | at most 1 mV | model bench, extracted blocks | 0 mV (490 ns) | 0 mV (620 ns) | 0 mV (650 ns) | 0 mV (360 ns) |
 | Two-port core loss between 200 ohm terminations | at most 4.5 dB | twoport (`signoff/twoport.toml`), extracted | 3.16 dB | 3.41 dB | 3.60 dB | 2.84 dB |
 | Largest capacitance between two path nodes of the drawn core | at most 50 fF, not a sign-off row | `make coupling` at commit 28494a2, extraction | 21.4 fF (no corner) | | | |
 
@@ -127,8 +128,11 @@ filter (`make recovery`) is note 25, whose run predates the re-synthesis
 and was not repeated; so were the three filter runs at typical with
 mismatch (`make filter-mismatch`, note 21, 7.95 to 8.04 dB on the earlier
 design). The transistor calibrate bench's smallest decision margin fell
-from 61.3 to 10.3 mV at typical, because the notch is shallower with the
+from 61.3 to 10.1 mV at typical, because the notch is shallower with the
 28 nH coil (note 27): about three times the comparator's offset sigma.
+Each of its climbs starts as at power-up, after det_enable has been low
+for 1 µs, and the logic waits 20 cycles (800 ns) for the front end to
+wake before its first decision (note 34).
 Every leaf schematic is drawn with wires on its signal paths. The review
 findings and the test or run that covers each are in
 `doc/design_review.rst`, and the datasheet is `doc/datasheet.md`.
