@@ -5,6 +5,7 @@
 
 import math
 import os
+from pathlib import Path
 
 # one BLAS thread, set before numpy loads
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -43,7 +44,8 @@ def parameter_text(oneport=6.0, twoport=10.0, bank_rs=2.7):
                        ("switch_twoport", segments(1.7275e-9, 0.5e-9, twoport))):
         lines.append(f"{name} {len(rows)}")
         lines += [f"{start:.6e} {length:.6e} {value:.6e}" for start, length, value in rows]
-    lines += ["iv_shunt 2", "-0.4 -0.06", "0.4 0.06", "comparator_offset_v 0.0"]
+    lines += ["iv_shunt 2", "-0.4 -0.06", "0.4 0.06", "comparator_offset_v 0.0",
+              "wake 2", "1.0e-08 4.0e-01", "6.5e-07 0.0"]
     return "\n".join(lines) + "\n"
 
 
@@ -69,6 +71,7 @@ def test_reads_parameters(parameters):
      "bank codes 0 to 31"),
     (lambda text: text.replace("path_twoport 4.8e-11\n", ""), "lacks path_twoport"),
     (lambda text: text.replace("switch_twoport 3", "switch_twoport 4"), "short of rows"),
+    (lambda text: text.replace("wake 2", "wake 3"), "wake is short of rows"),
     (lambda text: text.replace("coil 1.000000e+00 3.980000e-08", "coil 1.0"), "needs 2 values"),
     (lambda text: text.replace("source_ohms 5.000000e+01", "source_ohms fifty"), "not a number"),
     (lambda text: text.replace("pilot_v 1.1e-01", "pilot_v nan"), "not finite"),
@@ -81,6 +84,13 @@ def test_garbled_parameters(tmp_path, edit, message):
     path.write_text(edit(parameter_text()))
     with pytest.raises(MeasurementError, match=message):
         noise.read_parameters(path)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold"])
+def test_reads_the_model_benchs_own_files(corner):
+    # the files written by make model-cases from the model bench
+    path = Path(__file__).resolve().parent / "cases" / f"model_{corner}.params"
+    assert noise.read_parameters(path).paths == 4
 
 
 def test_missing_parameter_file(tmp_path):

@@ -54,7 +54,8 @@ class Parameters:
 LINES  = {"paths": 1, "harmonics": 1, "f0_hz": 1, "source_ohms": 1, "coil": 2, "node": 3,
           "preamp_calibration": 2, "preamp_run": 2, "path_shunt": 1, "path_twoport": 1,
           "pilot_v": 1, "bank": 7, "comparator_offset_v": 1}
-BLOCKS = {"switch_shunt": 3, "switch_twoport": 3, "iv_shunt": 2, "iv_twoport": 2, "detector": 2}
+BLOCKS = {"switch_shunt": 3, "switch_twoport": 3, "iv_shunt": 2, "iv_twoport": 2, "detector": 2,
+          "wake": 2}
 NEEDED = ("paths", "f0_hz", "source_ohms", "coil", "preamp_run", "path_shunt", "path_twoport",
           "switch_shunt", "switch_twoport")
 
