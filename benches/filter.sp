@@ -68,6 +68,10 @@ xdut rf_in rf_out clk_in run code0 code1 code2 code3 code4 idle idle idle idle i
 + cmp_out vdd 0 ankaline
 
 * ---------------------------------------------------------------- run
+* KLU takes about 16% less time a point than Sparse here, which keeps the
+* ff_cold run clear of the model driver's 1200 s limit.
+.options klu
+
 .control
 set num_threads=1
 setplot const

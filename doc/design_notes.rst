@@ -1942,7 +1942,16 @@ phase, and the new start times move those phases; that cause was not
 separated by a run. The thin margin there is the comparator-offset yield
 of design-review finding R37.
 
+The noise bench reads the model's parameter file itself and refused the
+new wake key in the first whole CI run of this design. It reads the key
+now, and a test reads each file that ``make model-cases`` writes.
+
 The calibrate bench simulates 7.47 us instead of 4.58 us, 64,240 time
 points at tt against 36,637. It now runs on KLU, which took 8% less time
 for the same figures on the four-cycle design (232 s against 252 s for one
-run, two side by side).
+run, two side by side). In that first CI run the six calibrate runs took
+303 to 484 s, and the filter's ngspice run at ff_cold passed the model
+driver's 1200 s limit. With the twoport configuration niced it took
+1112 s for 86,026 time points, and the niced twoport runs then passed
+their own time-outs, so that was not kept. The filter deck now runs on
+KLU, which the kit notes measured at 16% less time a point on it.
