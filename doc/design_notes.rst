@@ -1954,4 +1954,10 @@ run, two side by side). In that first CI run the six calibrate runs took
 driver's 1200 s limit. With the twoport configuration niced it took
 1112 s for 86,026 time points, and the niced twoport runs then passed
 their own time-outs, so that was not kept. The filter deck now runs on
-KLU, which the kit notes measured at 16% less time a point on it.
+KLU instead. In the CI run of commit 39c5bc4, with both configurations
+side by side again, the ff_cold ngspice run took 864 s for 86,009 time
+points, and every filter row held. Against the run on Sparse at commit
+742578e, loss, rejection and S11 moved by 0.2 dB or less, bandwidth and
+centre by 0.08 MHz or less, and the worst comb image, which lies near the
+transient's floor (note 33), by up to 1.7 dB, to -40.4, -36.2, -41.9 and
+-39.4 dBc at tt, ss_cold, ss_hot and ff_cold.

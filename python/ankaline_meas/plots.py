@@ -119,8 +119,8 @@ def plot_climb(run, output):
     lower.legend(fontsize=8)
     upper.grid(alpha=0.3)
     lower.grid(alpha=0.3)
-    figure.suptitle("Transistors at tt: code sweep, then climbs from three codes above and below",
-                    fontsize=10)
+    figure.suptitle("Transistors at tt: code sweep, then climbs from three codes above and below,\n"
+                    "each woken after 1 us with the front end off", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 

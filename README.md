@@ -60,7 +60,7 @@ from block runs on the extracted view at the same corner. The filter runs
 at the code on which the calibration logic's climb on the model ends, from
 the reset code 16: the notch plus TRIM_OFFSET (-3).
 
-Every figure below comes from the CI run of commit 742578e on a clean
+Every figure below comes from the CI run of commit 39c5bc4 on a clean
 clone (`signoff run` of `signoff/ankaline.toml` and `signoff/twoport.toml`,
 whose run folders were read for the per-corner values); the calibrate
 figures are its nominal run and five fixed-seed mismatch samples.
@@ -68,13 +68,13 @@ figures are its nominal run and five fixed-seed mismatch samples.
 | Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | Calibrated code (notch code) | none | model, extracted blocks | 17 (20) | 13 (16) | 13 (16) | 22 (25) |
-| In-band insertion loss | at most 9 dB | filter, extracted | 7.07 dB | 6.27 dB | 6.86 dB | 7.57 dB |
-| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 14.26 MHz | 12.28 MHz | 11.97 MHz | 16.42 MHz |
-| Passband centre | 396 to 404 MHz | filter, extracted | 402.03 MHz | 402.03 MHz | 401.75 MHz | 402.43 MHz |
-| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 33.5 dB | 33.4 dB | 32.5 dB | 34.3 dB |
+| In-band insertion loss | at most 9 dB | filter, extracted | 7.07 dB | 6.27 dB | 6.85 dB | 7.61 dB |
+| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 14.27 MHz | 12.28 MHz | 11.97 MHz | 16.50 MHz |
+| Passband centre | 396 to 404 MHz | filter, extracted | 402.03 MHz | 402.02 MHz | 401.74 MHz | 402.41 MHz |
+| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 33.7 dB | 33.3 dB | 32.3 dB | 34.4 dB |
 | Worst in-band S11 | at most -7 dB | filter, extracted | -11.6 dB | -10.8 dB | -10.9 dB | -12.8 dB |
 | Supply power | at most 15 mW, at tt | filter, extracted | 12.43 mW | 9.63 mW | 9.96 mW | 15.34 mW |
-| Model loss against transistors, same code | at most 1 dB | filter and model | 0.13 dB (6.94 against 7.07) | 0.13 dB (6.13 against 6.27) | 0.17 dB (6.69 against 6.86) | 0.22 dB (7.79 against 7.57) |
+| Model loss against transistors, same code | at most 1 dB | filter and model | 0.14 dB (6.94 against 7.07) | 0.14 dB (6.13 against 6.27) | 0.16 dB (6.69 against 6.85) | 0.18 dB (7.79 against 7.61) |
 | Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.81 ns | 7.49 ns | 8.05 ns | 6.99 ns |
 | Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, model blocks | 6.97 dB | 5.63 dB | 7.20 dB | not a row |
 | Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 10.1 mV) | not a row | not a row | not a row |
@@ -85,7 +85,7 @@ figures are its nominal run and five fixed-seed mismatch samples.
 | Logic bench failures | 0 | logic, RTL on the model | 0 (no corner) | | | |
 | Unknown outputs after reset | 0 | logic, RTL | 0 (no corner) | | | |
 | Routing, DRC and antenna violations | 0 | flow, sky130hd | 0 | | | |
-| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.465 ns, 0.097 ns | | | |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.567 ns, 0.091 ns | | | |
 
 The project's own rows:
 
@@ -93,7 +93,7 @@ The project's own rows:
 |---|---|---|---|---|---|---|
 | Overlap of neighbouring phases | at most 0 ps | phases, schematic | 0 ps | 0 ps | 0 ps | 0 ps |
 | Spread of the four phase widths | at most 5 ps | phases, schematic | 3.4 ps | 1.2 ps | 2.6 ps | 2.8 ps |
-| Worst comb image at 800 MHz - f | at most -30 dBc | filter, extracted | -40.7 dBc | -35.4 dBc | -42.8 dBc | -41.1 dBc |
+| Worst comb image at 800 MHz - f | at most -30 dBc | filter, extracted | -40.4 dBc | -36.2 dBc | -41.9 dBc | -39.4 dBc |
 | Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 | not a row | not a row | not a row |
 | Model climbs from every start code, end against the notch plus the offset | at most 0 codes | model | 0 | 0 | 0 | 0 |
 | Calibrated code and both neighbours off a filter row or over 0.5 dB above the best | at most 0 | model | 0 | 0 | 0 | 0 |
@@ -114,9 +114,9 @@ coupled through the gates, and the bank switches beyond their thermal
 share (design note 28). At the calibrated code the estimate is 6.97,
 7.20 and 5.63 dB at tt, ss_hot and ss_cold, beside the equivalent's
 available loss of 6.84, 6.59 and 6.04 dB and the transistor filter's
-insertion loss of 7.07, 6.86 and 6.27 dB. It follows the model, which
-loses 0.13 to 0.17 dB less than the transistors there, so at typical it
-lies 0.10 dB under the filter's insertion loss; at -20 C a passive
+insertion loss of 7.07, 6.85 and 6.27 dB. It follows the model, which
+loses 0.14 to 0.16 dB less than the transistors there, so at typical it
+lies 0.11 dB under the filter's insertion loss; at -20 C a passive
 filter's noise figure lies below its loss, since its lossy elements are
 colder than 290 K.
 
@@ -138,14 +138,14 @@ findings and the test or run that covers each are in
 `doc/design_review.rst`, and the datasheet is `doc/datasheet.md`.
 
 The filter bench prints the image of every comb tone, the level of the
-empty bins beside the comb (the transient's floor, 6.3, 16.5, 8.8 and
-12.8 uV at rf_out at tt, ss_cold, ss_hot and ff_cold), and the width of
+empty bins beside the comb (the transient's floor, 6.5, 17.0, 9.4 and
+14.6 uV at rf_out at tt, ss_cold, ss_hot and ff_cold), and the width of
 each switch gate of the drawn core and of the input one-port section from
 the same transient. The comb image that missed at ss_hot before was that
 floor read against a skirt tone 20 dB down, so the outer comb tones are
 now at -20 dBm, like the stop-band tones (design note 33). The drawn core's gate
-widths spread by 5.0, 3.2, 2.4 and 5.0 ps and the one-port gates by 5.2,
-2.5, 1.9 and 6.0 ps in the running filter, against 3.4 ps at most on the
+widths spread by 5.0, 2.9, 2.4 and 4.5 ps and the one-port gates by 5.2,
+2.3, 1.9 and 5.7 ps in the running filter, against 3.4 ps at most on the
 phases bench, whose drivers carry wire estimates; no row holds those.
 
 ### Open rows
@@ -154,8 +154,9 @@ Every row of the specification and every one of the project's own rows
 is met at the four corners. At the corner crossing ff_hot_low the phase
 width spread is
 6.5 ps against the 5 ps of the own row, which stands in `signoff/pending`
-with its figure. With the clock at 48% and 52% duty (`make filter-duty`,
-typical, extracted core) the comb image is -20.2 and -19.1 dBc, the
+with its figure. With the clock at 48% and 52% duty (`make filter-duty`
+at commit 742578e, before the filter deck moved to KLU, typical,
+extracted core) the comb image is -20.2 and -19.1 dBc, the
 in-band worst -27.2 and -27.0 dBc and the loss 7.08 and 7.10 dB (design
 note 33), so the image row holds only with a duty much closer to 50% than
 the clock input's 2% allows.
@@ -171,7 +172,7 @@ iverilog, tcl, numpy, pytest, matplotlib).
 
 | Command | What it does |
 |---|---|
-| `bash tools/run.sh filter` | Netlists every cell, draws the two-port core, and runs the filter bench at the typical corner on the extracted core (the model's block decks and the logic's climb on the model, then the multitone transient at the code the climb reaches), printing its figures (about 13 minutes of one core); it exits 0 when the bench ran and every unmet row stands in `signoff/pending`, which it names |
+| `bash tools/run.sh filter` | Netlists every cell, draws the two-port core, and runs the filter bench at the typical corner on the extracted core (the model's block decks and the logic's climb on the model, then the multitone transient at the code the climb reaches), printing its figures (about 12 minutes of one core); it exits 0 when the bench ran and every unmet row stands in `signoff/pending`, which it names |
 | `bash tools/run.sh test` | Netlists every cell, draws the core, and runs the tests of the measurement code |
 
 Further make targets, each run once for the figures the design notes
@@ -206,16 +207,18 @@ two-port core alone: DRC in KLayout and Magic, LVS, extraction, its loss
 at every corner, and a planted layout fault.
 
 A whole CI run (`env HOME=$(mktemp -d) bash .ci/run`) on a clean clone of
-commit 742578e under `/work` took 1662 s (28 minutes) on an eight-core
+commit 39c5bc4 under `/work` took 1445 s (24 minutes) on an eight-core
 machine that ran nothing else, and ended `SIGNOFF PASS` for ankaline and
-for twoport, with every planted fault caught and 216 tests passed. The
-two configurations run side by side. The four filter runs took 793 to
-1262 s each (ff_cold the longest, against a 60-minute time-out), the four
-model runs 124 to 180 s (20-minute time-out), the three noise runs 82 to
-107 s and the six calibrate runs 218 to 345 s (30-minute time-out), all
-side by side with the twoport configuration's runs; the faults took
-304 s. No run was made on a loaded machine, so whether each bench stays
-under half its time-out at a load of 10 was not checked. The filter at
-ff_cold, at 21 minutes against 60, would pass half its time-out at a
-load that slows it by more than about 1.4 times, which the first cut's
-runs saw (1.5 to 2.5 times), so it is the bench nearest to that limit.
+for twoport, with every planted fault caught and 236 tests passed. The
+two configurations run side by side. The four filter runs took 620 to
+1051 s each (60-minute time-out), the four model runs 137 to 186 s
+(20-minute time-out), the three noise runs 86 to 103 s and the six
+calibrate runs 257 to 375 s (30-minute time-out), all side by side with
+the twoport configuration's runs; the faults took 312 s. No run was made
+on a loaded machine, so whether each bench stays under half its time-out
+at a load of 10 was not checked. The filter at ff_cold is the bench
+nearest to a limit: its ngspice run took 864 s of the 1200 s that the
+model driver allows one ngspice run, so it is not within half of that
+limit even on an idle machine, and it passes that limit at a load that
+slows it by more than about 1.4 times, which the first cut's runs saw
+(1.5 to 2.5 times).

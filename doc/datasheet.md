@@ -117,19 +117,19 @@ and extracted (capacitance only) with every other cell as its schematic,
 *schematic* is every cell as its schematic, and *model* is the
 real-number model with its parameters from block runs on the extracted
 view at the same corner. Every figure comes from the CI run of commit
-742578e on a clean clone. The filter runs at the code the calibration
+39c5bc4 on a clean clone. The filter runs at the code the calibration
 logic reaches on the model at that corner.
 
 | Row | Limit | Bench, view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | Calibrated code (notch code) | none | model, extracted blocks | 17 (20) | 13 (16) | 13 (16) | 22 (25) |
-| In-band insertion loss | at most 9 dB | filter, extracted | 7.07 dB | 6.27 dB | 6.86 dB | 7.57 dB |
-| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 14.26 MHz | 12.28 MHz | 11.97 MHz | 16.42 MHz |
-| Passband centre | 396 to 404 MHz | filter, extracted | 402.03 MHz | 402.03 MHz | 401.75 MHz | 402.43 MHz |
-| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 33.5 dB | 33.4 dB | 32.5 dB | 34.3 dB |
+| In-band insertion loss | at most 9 dB | filter, extracted | 7.07 dB | 6.27 dB | 6.85 dB | 7.61 dB |
+| -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 14.27 MHz | 12.28 MHz | 11.97 MHz | 16.50 MHz |
+| Passband centre | 396 to 404 MHz | filter, extracted | 402.03 MHz | 402.02 MHz | 401.74 MHz | 402.41 MHz |
+| Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 33.7 dB | 33.3 dB | 32.3 dB | 34.4 dB |
 | Worst in-band S11 | at most -7 dB | filter, extracted | -11.6 dB | -10.8 dB | -10.9 dB | -12.8 dB |
 | Supply power | at most 15 mW, at tt | filter, extracted | 12.43 mW | 9.63 mW | 9.96 mW | 15.34 mW |
-| Model loss against transistors, same code | at most 1 dB | filter and model | 0.13 dB (6.94 against 7.07) | 0.13 dB (6.13 against 6.27) | 0.17 dB (6.69 against 6.86) | 0.22 dB (7.79 against 7.57) |
+| Model loss against transistors, same code | at most 1 dB | filter and model | 0.14 dB (6.94 against 7.07) | 0.14 dB (6.13 against 6.27) | 0.16 dB (6.69 against 6.85) | 0.18 dB (7.79 against 7.61) |
 | Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.81 ns | 7.49 ns | 8.05 ns | 6.99 ns |
 | Noise figure estimate | at most 12 dB (9 dB stretch), tt and ss | noise, model blocks | 6.97 dB | 5.63 dB | 7.20 dB | not a row |
 | Correct climb decisions | at least 3, at tt | calibrate, extracted | 3 (smallest margin 10.1 mV) | not a row | not a row | not a row |
@@ -140,7 +140,7 @@ logic reaches on the model at that corner.
 | Logic bench failures | 0 | logic, RTL on the model | 0 (no corner) | | | |
 | Unknown outputs after reset | 0 | logic, RTL | 0 (no corner) | | | |
 | Routing, DRC and antenna violations | 0 | flow, sky130hd | 0 | | | |
-| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.465 ns, 0.097 ns | | | |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | flow, sky130hd at 25 MHz | 0.567 ns, 0.091 ns | | | |
 
 The project's own rows:
 
@@ -148,7 +148,7 @@ The project's own rows:
 |---|---|---|---|---|---|---|
 | Overlap of neighbouring phases | at most 0 ps | phases, schematic | 0 ps | 0 ps | 0 ps | 0 ps |
 | Spread of the four phase widths | at most 5 ps | phases, schematic | 3.4 ps | 1.2 ps | 2.6 ps | 2.8 ps |
-| Worst comb image at 800 MHz - f | at most -30 dBc | filter, extracted | -40.7 dBc | -35.4 dBc | -42.8 dBc | -41.1 dBc |
+| Worst comb image at 800 MHz - f | at most -30 dBc | filter, extracted | -40.4 dBc | -36.2 dBc | -41.9 dBc | -39.4 dBc |
 | Climb end against the notch code | at most 0 codes, at tt | calibrate, extracted | 0 | not a row | not a row | not a row |
 | Model climbs from every start code, end against the notch plus the offset | at most 0 codes | model | 0 | 0 | 0 | 0 |
 | Calibrated code and both neighbours off a filter row or over 0.5 dB above the best | at most 0 | model | 0 | 0 | 0 | 0 |
@@ -189,7 +189,8 @@ transient of two blockers was run on transistors.
 - Clocks: 800 MHz at clk_in with edges near 50 ps from a 50 ohm source.
   A duty error becomes a skew between the four phases: at 48% and 52%
   duty the worst comb image at typical is -20.2 and -19.1 dBc against
-  -40.7 dBc at 50% (`make filter-duty`, extracted core). The image grows
+  -40.7 dBc at 50% (`make filter-duty` and the CI run of commit 742578e,
+  extracted core, before the filter deck moved to KLU). The image grows
   about in proportion to the duty error, so an image below -30 dBc needs
   a duty within about 0.6% of 50% (a linear estimate from those runs, not
   simulated). The logic needs 25 MHz.
@@ -212,7 +213,7 @@ layout.
 |---|---|
 | `filter_corners.png` | S21 and S11 at each tone of the filter bench, at the four corners, extracted core at the calibrated code |
 | `code_table.png` | The model at every code and corner: the pilot level at rf_in with the switches open, the loss in operation with the codes that hold every filter row, the best code and the calibrated code marked, and the worse rejection |
-| `climb.png` | The calibrate bench at typical on transistors: the code sweep, then climbs from three codes above and below the notch |
+| `climb.png` | The calibrate bench at typical on transistors: the code sweep, then climbs from three codes above and below the notch, each started after det_enable has been low for 1 µs |
 | `twoport_layout.png` | The drawn two-port core with its drivers |
 
 ![S21 and S11 at the four corners](filter_corners.png)
@@ -224,4 +225,4 @@ layout.
 ![Two-port core layout](twoport_layout.png)
 
 The plots above were drawn by `make plots SIGNOFF_RUN=...` from the CI run
-of commit 742578e on a clean clone; the layout view by `make png` at that commit.
+of commit 39c5bc4 on a clean clone; the layout view by `make png` at that commit.
