@@ -132,7 +132,8 @@ from 61.3 to 10.1 mV at typical, because the notch is shallower with the
 28 nH coil (note 27): about three times the comparator's offset sigma.
 Each of its climbs starts as at power-up, after det_enable has been low
 for 1 µs, and the logic waits 20 cycles (800 ns) for the front end to
-wake before its first decision (note 34).
+wake before its first decision, so a climb from three codes off the notch
+takes 2.1 to 2.4 µs (note 34).
 Every leaf schematic is drawn with wires on its signal paths. The review
 findings and the test or run that covers each are in
 `doc/design_review.rst`, and the datasheet is `doc/datasheet.md`.
