@@ -33,7 +33,7 @@ module calibrate_cosim (
     // on a chip at power-up, after det_enable has been low for IDLE_EDGES.
     localparam int RESET_EDGES = 4;
     localparam int SWEEP_EDGE  = 10;
-    localparam int SWEEP_END   = 43;
+    localparam int SWEEP_END   = SWEEP_EDGE + 33;
     localparam int IDLE_EDGES  = 50;
     localparam     START_FILE  = "start_codes.txt";
 

@@ -588,7 +588,8 @@ def calibrate(folder, header, cells, supply, climb_only=False):
     run_deck("offset", folder, header, cells, {"{common}": f"{notch_level:.6f}"})
     offset, hysteresis = offset_figure(folder / "offset.txt", supply)
 
-    (folder / "model.params").write_text(parameters(folder, detector, offset, settled_wake(curve)))
+    wake_curve = settled_wake(curve)
+    (folder / "model.params").write_text(parameters(folder, detector, offset, wake_curve))
     arguments = ["+model=model.params"] + (["+climb_only"] if climb_only else [])
     table = folder / "code_table.txt"
     table.unlink(missing_ok=True)
@@ -610,7 +611,7 @@ def calibrate(folder, header, cells, supply, climb_only=False):
         "comparator_offset_mv": 1e3 * offset,
         "comparator_hysteresis_mv": 1e3 * hysteresis,
         "notch_level_v": notch_level,
-        "wake_settled_ns": 1e9 * wake_settled(curve),
+        "wake_settled_ns": 1e9 * wake_curve[-1][0],
     })
     return figures, len(decisions) * 2
 
