@@ -1656,6 +1656,8 @@ that of the schematic drivers, not the chip's: with four inverters it is
 32. Corner crossings on the re-synthesised design
 =================================================
 
+Note 34 supersedes this note's calibrate figures.
+
 ``make crossings`` was run again on commit d147d2b (schematics; the shunt
 sections, banks and clock generator as re-synthesised in notes 27, 29 and
 31). Every bench ran at ff_hot_low (ff, 1.62 V, 85 C), ss_low_passives (ss,
