@@ -72,7 +72,7 @@ figures are its nominal run and five fixed-seed mismatch samples.
 | -3 dB bandwidth | 8 to 18 MHz | filter, extracted | 14.27 MHz | 12.28 MHz | 11.97 MHz | 16.50 MHz |
 | Passband centre | 396 to 404 MHz | filter, extracted | 402.03 MHz | 402.02 MHz | 401.74 MHz | 402.41 MHz |
 | Rejection at 350 and 449 MHz, worse side | at least 30 dB | filter, extracted | 33.7 dB | 33.3 dB | 32.3 dB | 34.4 dB |
-| Worst in-band S11 | at most -7 dB | filter, extracted | -11.6 dB | -10.8 dB | -10.9 dB | -12.8 dB |
+| Worst S11, 396 to 404 MHz | at most -7 dB | filter, extracted | -11.6 dB | -10.8 dB | -10.9 dB | -12.8 dB |
 | Supply power | at most 15 mW, at tt | filter, extracted | 12.43 mW | 9.63 mW | 9.96 mW | 15.34 mW |
 | Model loss against transistors, same code | at most 1 dB | filter and model | 0.14 dB (6.94 against 7.07) | 0.14 dB (6.13 against 6.27) | 0.16 dB (6.69 against 6.85) | 0.18 dB (7.79 against 7.61) |
 | Supply at 90% to four running phases | at most 20 ns | startup, schematic | 7.81 ns | 7.49 ns | 8.05 ns | 6.99 ns |
