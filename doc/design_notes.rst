@@ -1756,12 +1756,12 @@ model bench on the drawn core (``make model-cases``, commit d147d2b):
 
 The filter bench on the drawn core at these codes (commit d147d2b, one run
 a corner) gave 7.08 dB, 14.3 MHz, 33.5 dB of rejection, -11.7 dB of worst
-S11 from 396 to 404 MHz and 12.43 mW at tt, 6.83 dB, 12.0 MHz, 32.9 dB and -10.8 dB at ss_hot, and
-6.28 dB, 12.3 MHz, 33.3 dB and -10.8 dB at ss_cold. Power at typical is
-0.43 mW above the 12 mW that the re-synthesis aimed at. The schematic run
-of note 27 gave 11.73 mW, before the clock generator's resized input
-buffer (note 29) and without the drawn core's wiring; the two were not
-separated.
+S11 from 396 to 404 MHz and 12.43 mW at tt, 6.83 dB, 12.0 MHz, 32.9 dB
+and -10.8 dB at ss_hot, and 6.28 dB, 12.3 MHz, 33.3 dB and -10.8 dB at
+ss_cold. Power at typical is 0.43 mW above the 12 mW that the
+re-synthesis aimed at. The schematic run of note 27 gave 11.73 mW, before
+the clock generator's resized input buffer (note 29) and without the drawn
+core's wiring; the two were not separated.
 
 
 33. Comb image at the skirt and the transient's floor

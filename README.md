@@ -222,4 +222,10 @@ nearest to a limit: its ngspice run took 864 s of the 1200 s that the
 model driver allows one ngspice run, so it is not within half of that
 limit even on an idle machine, and it passes that limit at a load that
 slows it by more than about 1.4 times, which the first cut's runs saw
-(1.5 to 2.5 times).
+(1.5 to 2.5 times). A second clean-clone CI run, of commit 8901743
+(since 39c5bc4, documents and a refactor of the model bench; its filter
+figures at ff_cold, the ones compared, match the tables above), took
+1688 s (28 minutes) on the same idle machine. There the filter at
+ff_cold took 1259 s and its ngspice run 1020 s of the 1200 s, so the
+spread from one run to the next alone takes it to within 15% of that
+limit.
